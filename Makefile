@@ -1,0 +1,28 @@
+PYTHON ?= python3
+CONFIG = signoff/noovar.toml
+
+.PHONY: all tables test typical signoff fullscale clean
+
+all: tables test
+
+tables:
+	$(PYTHON) scripts/tables_gmid.py
+	$(PYTHON) scripts/tables_ring.py
+	$(PYTHON) scripts/tables_sampler.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# whole modulator at typical, one input
+typical:
+	signoff sim $(CONFIG) dc_codes --corner typical --at vin=0.55
+
+signoff:
+	signoff run $(CONFIG)
+
+# full-scale inputs at slow_cold, outside ci; results go to doc/runs/
+fullscale:
+	signoff sim $(CONFIG) dc_codes --corner slow_cold --at vin=0.35,0.85 | tee doc/runs/fullscale_slow_cold.txt
+
+clean:
+	rm -rf build

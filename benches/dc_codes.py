@@ -1,0 +1,126 @@
+"""Whole modulator on transistors at one DC input: mean code against the model and the nominal transfer."""
+
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import dc  # noqa: E402
+from noovar import blocks, codes, spice, trim  # noqa: E402
+
+TS = 2e-9
+FIRST_EDGE = 0.5e-9
+RELEASE = 4.6e-9
+DISCARDED, SETTLING, MEASURED = 2, 6, 64
+
+
+def transient_deck(prefix, vin, vdd, vrefp, vcm, trim_code):
+    saved = " ".join(f"v(b{k})" for k in range(15))
+    end = RELEASE + (DISCARDED + SETTLING + MEASURED + 1) * TS
+    return f"""* whole modulator at a dc input
+{prefix}
+.include {blocks.TOP}
+{blocks.sources(vdd, vrefp, vcm, vin, trim=trim_code, driven=True, test_open=False)}
+* clock and reset from real gates with real edges
+vclocksupply clocksupply 0 {vdd}
+vclockpulse clockpulse 0 pulse(0 {vdd} {FIRST_EDGE - 60e-12} 50p 50p {TS / 2 - 50e-12} {TS})
+xclockbuffer clk clockpulse clocksupply 0 sg13g2_buf_8
+vresetpulse resetpulse 0 pulse(0 {vdd} {RELEASE - 60e-12} 50p 50p 1 2)
+xresetbuffer rst_n resetpulse clocksupply 0 sg13g2_buf_2
+* the loop's operating point needs a start near mid-scale
+.nodeset v(xdut.vint)=0.6 v(xdut.vtune)=0.6 v(xdut.sum)=0.6
+.save {saved} v(xdut.vint) v(xdut.sum) v(vin) v(clk) i(vsupply) i(vsupplyd) i(vreference) i(vreferencen) i(vcommon) i(vmiddle) v(ibias)
+.tran 20p {end:.4g}
+.control
+* a looser reltol moved the dac line by 0.01 of a step and runs three times faster
+option reltol=1e-3 method=gear
+run
+wrdata codes.txt {saved} v(xdut.vint) v(xdut.sum) v(vin) i(vsupply) i(vsupplyd) i(vreference) i(vcommon) i(vmiddle) v(ibias)
+.endc
+"""
+
+
+def read_record(path):
+    rows = np.array(spice.read_table(path))
+    if rows.ndim != 2 or rows.shape[1] != 2 * 24:
+        raise codes.MeasurementError(f"{path} does not hold the 24 saved signals")
+    return rows[:, 0], rows[:, 1::2]
+
+
+def main():
+    started = clock.time()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/dc_codes")).resolve()
+    corner = spice.corner_from_environment()
+    vin = float(os.environ.get("SIGNOFF_VIN", "0.55"))
+    vdd, vrefp, vcm = corner["vdd"], float(os.environ.get("SIGNOFF_VREFP", 1.2)), float(os.environ.get("SIGNOFF_VCM", 0.6))
+    prefix = spice.prefix(**corner)
+    cpu = 0.0
+
+    # trim at 27 c with this corner's process, supply and sample
+    trimmed = trim.procedure(prefix, folder / "trim", vdd)
+    cpu += trimmed["cpu_s"]
+    print(f"trim_code = {trimmed['code']}")
+
+    # block parameters for the model
+    parameters = blocks.dc_parameters(prefix, folder / "blocks", vin, vdd, vrefp, vcm)
+    cpu += parameters.pop("cpu_s")
+    line = blocks.dac_line(prefix, folder / "dac_line", vdd)
+    cpu += line["cpu_s"]
+    model = dc.from_dac_line(parameters["input_current_a"], line["dac_slope_a"], line["dac_intercept_a"], parameters["fixed_a"])
+    model_code = dc.mean_code(model)
+    print(f"offset_mv = {parameters['offset_v'] * 1e3:.4f}")
+    print(f"element_step_ua = {line['dac_slope_a'] * 1e6:.4f}")
+    print(f"element_high_dc_ua = {parameters['element_high_a'] * 1e6:.4f}")
+
+    # whole modulator
+    log, seconds = spice.run(transient_deck(prefix, vin, vdd, vrefp, vcm, trimmed["code"]), folder / "loop", "loop", minutes=38)
+    cpu += seconds
+    if "Transient op" in log:
+        print("note: the operating point converged only through the transient fallback")
+    time, signals = read_record(folder / "loop" / "codes.txt")
+    edges_at = FIRST_EDGE + TS * np.arange(100)
+    edges_at = edges_at[edges_at > RELEASE][: DISCARDED + SETTLING + MEASURED]
+    if len(edges_at) != DISCARDED + SETTLING + MEASURED:
+        raise codes.MeasurementError("the run holds fewer clock edges than the record needs")
+    instants = edges_at + 0.75 * TS
+    samples = codes.sample_codes(time, list(signals[:, :15].T), instants, vdd / 2)
+    measured = samples[DISCARDED + SETTLING:]
+    mean = float(np.mean(measured))
+    start, stop = edges_at[DISCARDED + SETTLING], edges_at[-1] + TS
+    vint, vsum, vpin = signals[:, 15], signals[:, 16], signals[:, 17]
+    supply = -codes.mean_power(time, vdd, signals[:, 18], start, stop)
+    sampler = -codes.mean_power(time, vdd, signals[:, 19], start, stop)
+    reference = -codes.mean_power(time, vrefp, signals[:, 20], start, stop)
+    common = -codes.mean_power(time, vcm, signals[:, 21], start, stop) - codes.mean_power(time, 0.6, signals[:, 22], start, stop)
+    bias = float(np.mean(signals[:, 23])) * 20e-6
+    sum_shift = codes.time_average(time, vsum, start, stop) - parameters["vsum_v"]
+    input_current = (vin - codes.time_average(time, vpin, start, stop)) / 1e3
+    analog = supply + sampler + reference + common + bias
+
+    print("codes = " + " ".join(str(int(code)) for code in samples))
+    print(f"mean_code = {mean:.4f}")
+    print(f"model_code = {model_code:.4f}")
+    print(f"nominal_code = {dc.nominal_code(vin):.4f}")
+    print(f"model_error_lsb = {abs(mean - model_code):.4f}")
+    print(f"transfer_error_lsb = {abs(mean - dc.nominal_code(vin)):.4f}")
+    print(f"sum_shift_mv = {sum_shift * 1e3:.4f}")
+    print(f"input_current_ua = {input_current * 1e6:.4f}")
+    print(f"model_input_current_ua = {parameters['input_current_a'] * 1e6:.4f}")
+    print(f"vint_min_v = {float(np.min(vint[time >= start])):.4f}")
+    print(f"vint_max_v = {float(np.max(vint[time >= start])):.4f}")
+    print(f"power_analog_mw = {analog * 1e3:.4f}")
+    print(f"power_sampler_mw = {sampler * 1e3:.4f}")
+    print(f"power_reference_mw = {reference * 1e3:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"wall_s = {clock.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, codes.MeasurementError, ValueError, KeyError) as error:
+        print(f"dc_codes failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the
+specification, the locked limits and the plan. They worked concrete cases by hand and with small behavioural loop
+models, and ran no circuit simulation. A second reading of the plan added the cases S1 to S4. Each fix below is in
+the design, and no limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With both flop ranks clocked together, a stage that flips in two successive samples gives only a partial XOR
+       dip, so the rising edges of a sample follow min(c[n], 15 - c[n-1]). The XOR's unequal rise and fall then
+       give HD2 near -42 dBc and SNDR near 41 to 44 dB.
+     - serious
+     - Rank 2 is clocked ahead of rank 1 by more than an XOR output transition at every corner, so each double flip
+       is a full glitch and the edge charge is linear in the codes.
+     - The model bench's sampler, XOR and DAC edge deck (delay, duty and charge per rise, fall and glitch). The
+       circuit fault that reverses the skew is not built yet and stands in the pending list.
+   * - R2
+     - A differential pair at the tuning input cannot take vint at 1.14 V, and was fully steered at counts 0 and 15.
+     - serious
+     - No pair at vint. A rppd resistor feeds the source of a common-gate NMOS with an offset current, every device
+       saturated for vint 0.35 to 0.85 V at slow_cold. Kvco is about 750 MHz/V.
+     - The model bench's tuning sweep over codes 0.5 to 14.5 with the V-to-I operating-point check, at every
+       corner. The full-scale DC run at slow_cold is the make target ``fullscale``.
+   * - R3
+     - Excess loop delay is 0.3 to 0.55 Ts, not 0.1 Ts. With fast passives and Kvco spread the poles reach
+       abs(z) = 0.92 and counts hit 0 and 15 at 0 dBFS.
+     - serious
+     - DAC elements are drawn as four or more series rppd devices, the delay is budgeted per corner, a is near 0.75
+       and b stays near 0.5.
+     - The model bench's delay figure at every corner, and dc_codes at every corner. Pole radius, peak NTF and
+       count range wait for the model of errors and noise (pending).
+   * - R4
+     - The noise and loop-gain decks had no DC operating point, because Cint is open at DC and the bits are static.
+     - serious
+     - A slow DC servo on the bench's vin source holds vint at vmid. Both decks print the operating points and
+       refuse a figure when a device leaves saturation.
+     - ota_loop and noise at every corner, and the known-answer test of the noise integration on a resistor
+       network.
+   * - R5
+     - Counting 512 transistor VCO periods a code takes 2.5 hours a trim.
+     - serious
+     - Each code runs about 24 ns, the period comes from interpolated crossings, and the 512-cycle mean code is
+       floor(512 x 30 Ts / T) / 512.
+     - The unit test of the period measurement on a known 8.000 ns pulse, and vco_trim at every corner. The
+       512-cycle flip-flop run is pending.
+   * - R6
+     - The 4% tuning nonlinearity row does not give 62 dB, because the loop suppresses VCO-input errors only by about
+       18 at 4.5 MHz.
+     - serious
+     - Design target 1.4% over codes 0.5 to 14.5, with the ring's starving current well below its switching devices'
+       own. The row's 4% limit is unchanged.
+     - model.nonlinearity_pct at every corner (schematic until the VCO is drawn).
+   * - R7
+     - Power did not close at 4.71 mW against 4.5 mW.
+     - serious
+     - sg13g2_dfrbpq_1 in the sampler, combs behind a clock gate, OTA at 1.0 mW. Budget 3.75 mW.
+     - dc_codes prints the analog power and the sampler's share. The power row waits for the decimator's estimate
+       (pending).
+   * - R8
+     - An 8-bit first accumulator in the decimator wraps differently from the 12-bit second one.
+     - serious
+     - Every integrator and comb is 12 bits with wrap-around arithmetic.
+     - Waits for the decimator and its bench (pending).
+   * - R9
+     - A trim range of 0.71 to 1.27 in current gives less than +25% in frequency once the ring compresses.
+     - moderate
+     - Mirror ratio (A + trim)/(A + 16) with A near 30.
+     - vco_trim's range rows at every corner.
+   * - R10
+     - GBW of 1 GHz with 60 degrees of phase margin does not close with 0.2 pF of DAC terminals at the virtual
+       ground.
+     - moderate
+     - The integrator loop's crossing is set near 400 MHz and its lag is counted in the loop delay.
+     - ota_loop at every corner and at slow, 1.14 V, 105 C.
+   * - R11
+     - Sinc-squared by 16 aliases second-order noise into the band, so data[11:0] carries about 70 dB.
+     - moderate
+     - The SNDR row is taken on the bitstream, and the model prints SNDR at data[11:0] beside it.
+     - Waits for the model of errors and noise (pending).
+   * - S1
+     - Releasing rst_n just after a clock edge, at vin = 0.35 V, lets the DAC and input charge Cint for most of a
+       sample with every element low. The first code is false, vint runs above the range, and a count above 15
+       folds, which can hold the loop at its upper limit.
+     - serious
+     - The integrator stays in reset until the second clock edge after rst_n rises (run, from two flops in the
+       sampler). dc_codes releases rst_n 0.1 ns after a clock edge, the worst phase. A sweep of release phases and
+       full-scale steps, and a clamp of the ring near 280 MHz, are pending.
+     - dc_codes at every corner for the fixed phase; the phase sweep is pending.
+   * - S2
+     - No timing is agreed between bits[14:0] and the decimator. The early rank-2 clock clears the bits about 0.3 ns
+       after clk at the fast corner, which a late decimator clock tree can capture as zeros.
+     - serious
+     - The decimator registers bits[14:0] before its popcount, and the flow gets the sampler's simulated earliest
+       clearing and latest arrival as input delays.
+     - Waits for the decimator and its flow (pending).
+   * - S3
+     - The budgeted error powers add to 61.0 to 61.7 dB before jitter and mismatch, and the loop suppression of
+       tuning errors is a / (2 pi f Ts), 13 at a = 0.75 and 10 with slow passives, not 18.
+     - serious
+     - Tuning distortion is budgeted at 65 dB or better with each corner's lowest a, including jitter and mismatch,
+       and the SNDR model runs on the schematic VCO before it is drawn.
+     - Waits for the model of errors and noise (pending).
+   * - S4
+     - The rank skew returns every XOR to zero for the skew in each sample, so an element conducts for about 0.9 Ts.
+       With plain 120 kOhm elements the mean code at 0.6 V is 8.33, not 7.5.
+     - serious
+     - Elements are scaled to the measured duty times 120 kOhm, and a fixed rppd element from vrefp to the summing
+       node cancels the offset. The model's DC part takes the duty and edge charge from the sampler deck.
+     - conversion_typical and agreement in dc_codes.
+
+The XOR drives its element directly and without return to zero by design. A return-to-zero DAC gated by the clock
+was also proposed for R1 and was set aside, since the rank skew makes the edge error linear without a second gate in
+each element.

@@ -1,0 +1,122 @@
+"""Tuning curve of the V-to-I and ring VCO at the corner's own temperature."""
+
+import math
+import os
+import re
+
+from noovar import measure, trim
+
+CODE_LOW, CODE_HIGH = 2, 13
+TARGET_CODES = [7.5, 10.5, 4.5, 13.0, 2.0, 14.5, 0.5]
+FIRST_VTUNES = [0.60, 0.68]
+LEAST_VTUNE, MOST_VTUNE = 0.30, 0.95
+SATURATION_MARGIN = 0.05
+VI_DEVICES = {"xbias": "nmos", "xoffset": "nmos", "xclamp": "nmos", "xboost_sink": "nmos", "xboost": "nmos",
+              "xcommon_gate": "nmos", "xboost_diode": "pmos", "xboost_load": "pmos", "xflip_diode": "pmos",
+              "xflip": "pmos", "xtune_diode": "pmos", "xbase_mirror": "pmos"}
+
+
+class TuningError(RuntimeError):
+    pass
+
+
+def nonlinearity_pct(vtunes, codes, low=CODE_LOW, high=CODE_HIGH):
+    """Largest deviation of the codes from the line through the curve at codes low and high, over high - low."""
+    points = sorted(zip(vtunes, codes))
+    if len(points) < 3:
+        raise TuningError(f"{len(points)} points are too few for a nonlinearity")
+    for v, c in points:
+        if math.isnan(v) or math.isnan(c):
+            raise TuningError("a tuning point is NaN")
+    for (v0, c0), (v1, c1) in zip(points, points[1:]):
+        if c1 <= c0:
+            raise TuningError(f"code does not rise with vtune between {v0} and {v1} V")
+    ends = [crossing(points, low), crossing(points, high)]
+    slope = (high - low) / (ends[1] - ends[0])
+    inside = [(v, c) for v, c in points if ends[0] <= v <= ends[1]]
+    deviations = [c - (low + slope * (v - ends[0])) for v, c in inside]
+    return max(abs(d) for d in deviations) / (high - low) * 100 if deviations else 0.0
+
+
+def crossing(points, code):
+    """Vtune where the piecewise-linear curve reaches code."""
+    for (v0, c0), (v1, c1) in zip(points, points[1:]):
+        if c0 <= code <= c1:
+            return v0 + (code - c0) * (v1 - v0) / (c1 - c0)
+    raise TuningError(f"the sweep from code {points[0][1]:.2f} to {points[-1][1]:.2f} does not reach code {code}")
+
+
+def predict(points, code):
+    """Vtune for code from the two measured points nearest it in code."""
+    nearest = sorted(points, key=lambda p: abs(p[1] - code))[:2]
+    (v0, c0), (v1, c1) = sorted(nearest)
+    if c1 == c0:
+        raise TuningError(f"flat tuning curve near {v0} V")
+    return min(max(v0 + (code - c0) * (v1 - v0) / (c1 - c0), LEAST_VTUNE), MOST_VTUNE)
+
+
+def operating_point(simulator):
+    """Drain-source and saturation voltages of the V-to-I devices at the end of the last run."""
+    lines = "\n".join(f"print @n.xvi.{name}.nsg13_lv_{kind}[vds] @n.xvi.{name}.nsg13_lv_{kind}[vdss]"
+                      for name, kind in VI_DEVICES.items())
+    text = simulator.command(lines)
+    found = {}
+    for name, key, value in re.findall(r"@n\.xvi\.(\w+)\.\w+\[(vds|vdss)\]\s*=\s*(\S+)", text):
+        found.setdefault(name, {})[key] = float(value)
+    missing = [name for name in VI_DEVICES if len(found.get(name, {})) != 2]
+    if missing:
+        raise TuningError(f"no operating point for {', '.join(missing)}")
+    saturated = all(abs(v["vds"]) >= abs(v["vdss"]) + SATURATION_MARGIN for v in found.values())
+    return found, saturated
+
+
+def tuning_curve(prefix, folder, trim_code, vdd=None):
+    """Sweep vtune in open-loop mode so that codes 0.5 to 14.5 are covered."""
+    vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", 1.2))
+    begun = os.times()
+    simulator = trim.Simulator(trim.deck(prefix, vdd, temperature=None, trim_code=trim_code), folder, vdd,
+                           temperature=None, name="tuning")
+    points, operating, saturated = [], {}, True
+    try:
+        def measure_at(vtune, code_guess):
+            nonlocal saturated
+            guess_ns = 60 / max(code_guess, 0.3)
+            for length in (trim.SETTLE_NS + 1.5 * guess_ns, trim.SETTLE_NS + 3.5 * guess_ns):
+                try:
+                    period = simulator.period({"vtune_level": f"{vtune:.5f}"}, f"vtune_{vtune:.4f}.txt", length)
+                    break
+                except trim.TrimError:
+                    continue
+            else:
+                raise TuningError(f"no whole ring period at vtune = {vtune:.4f} V")
+            found, ok = operating_point(simulator)
+            operating[round(vtune, 4)] = found
+            saturated = saturated and ok
+            points.append((vtune, 30 * measure.SAMPLE_PERIOD / period))
+
+        measure_at(FIRST_VTUNES[0], 7.5)
+        measure_at(FIRST_VTUNES[1], 10.5)
+        for code in TARGET_CODES:
+            covered = any(abs(c - code) < 0.4 for _, c in points)
+            if not covered:
+                measure_at(predict(points, code), code)
+    finally:
+        simulator.close()
+    ended = os.times()
+    points.sort()
+    vtunes = [v for v, _ in points]
+    codes = [c for _, c in points]
+    low, high = crossing(points, CODE_LOW), crossing(points, CODE_HIGH)
+    f0 = interpolate(points, 0.6) / (30 * measure.SAMPLE_PERIOD)
+    return {"vtune": vtunes, "frequency_hz": [c / (30 * measure.SAMPLE_PERIOD) for c in codes], "code": codes,
+            "kvco_hz_per_v": (CODE_HIGH - CODE_LOW) / (high - low) / (30 * measure.SAMPLE_PERIOD),
+            "nonlinearity_pct": nonlinearity_pct(vtunes, codes), "f0_hz": f0,
+            "operating_points": operating, "saturated": saturated,
+            "cpu_s": (ended.children_user - begun.children_user) + (ended.children_system - begun.children_system)}
+
+
+def interpolate(points, vtune):
+    for (v0, c0), (v1, c1) in zip(points, points[1:]):
+        if v0 <= vtune <= v1:
+            return c0 + (vtune - v0) * (c1 - c0) / (v1 - v0)
+    raise TuningError(f"vtune {vtune} V lies outside the sweep")

@@ -1,0 +1,3 @@
+vsignal source 0 dc 1 ac 1
+xseries source control 0 rppd w=10u l=
+xshunt control 0 0 rpp
