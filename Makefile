@@ -5,9 +5,16 @@ CONFIG = signoff/noovar.toml
 
 all: tables test
 
-tables:
+# the three sweeps are independent; make -j3 tables runs them side by side
+tables: build/tables/gmid_nmos.txt build/tables/ring_delay.txt build/tables/sampler_delay.txt
+
+build/tables/gmid_nmos.txt: scripts/tables_gmid.py
 	$(PYTHON) scripts/tables_gmid.py
+
+build/tables/ring_delay.txt: scripts/tables_ring.py cells/noovar_vco.spice
 	$(PYTHON) scripts/tables_ring.py
+
+build/tables/sampler_delay.txt: scripts/tables_sampler.py
 	$(PYTHON) scripts/tables_sampler.py
 
 test:

@@ -13,7 +13,7 @@ from noovar import blocks, codes, spice, trim  # noqa: E402
 
 TS = 2e-9
 FIRST_EDGE = 0.5e-9
-RELEASE = 4.6e-9
+RELEASE = 20.6e-9
 DISCARDED, SETTLING, MEASURED = 2, 6, 64
 
 
@@ -24,16 +24,15 @@ def transient_deck(prefix, vin, vdd, vrefp, vcm, trim_code):
 {prefix}
 .include {blocks.TOP}
 {blocks.sources(vdd, vrefp, vcm, vin, trim=trim_code, driven=True, test_open=False)}
-* clock and reset from real gates with real edges
-vclocksupply clocksupply 0 {vdd}
+* clock and reset from real gates with real edges, cells that the sampler also uses. The run starts from a supply ramp, since the operating
+* point of the whole modulator often fails with the V-to-I, and rst_n is released once its bias has settled.
+vclocksupply clocksupply 0 {blocks.ramp(vdd)}
 vclockpulse clockpulse 0 pulse(0 {vdd} {FIRST_EDGE - 60e-12} 50p 50p {TS / 2 - 50e-12} {TS})
-xclockbuffer clk clockpulse clocksupply 0 sg13g2_buf_8
+xclockbuffer clk clockpulse clocksupply 0 sg13g2_buf_4
 vresetpulse resetpulse 0 pulse(0 {vdd} {RELEASE - 60e-12} 50p 50p 1 2)
-xresetbuffer rst_n resetpulse clocksupply 0 sg13g2_buf_2
-* the loop's operating point needs a start near mid-scale
-.nodeset v(xdut.vint)=0.6 v(xdut.vtune)=0.6 v(xdut.sum)=0.6
+xresetbuffer rst_n resetpulse clocksupply 0 sg13g2_buf_1
 .save {saved} v(xdut.vint) v(xdut.sum) v(vin) v(clk) i(vsupply) i(vsupplyd) i(vreference) i(vreferencen) i(vcommon) i(vmiddle) v(ibias)
-.tran 20p {end:.4g}
+.tran 20p {end:.4g} uic
 .control
 * a looser reltol moved the dac line by 0.01 of a step and runs three times faster
 option reltol=1e-3 method=gear
@@ -67,19 +66,17 @@ def main():
     # block parameters for the model
     parameters = blocks.dc_parameters(prefix, folder / "blocks", vin, vdd, vrefp, vcm)
     cpu += parameters.pop("cpu_s")
-    line = blocks.dac_line(prefix, folder / "dac_line", vdd)
+    line = blocks.dac_line(prefix, folder / "dac_line", vdd, parameters["vsum_v"], parameters["dac_conductance_s"])
     cpu += line["cpu_s"]
-    model = dc.from_dac_line(parameters["input_current_a"], line["dac_slope_a"], line["dac_intercept_a"], parameters["fixed_a"])
+    model = dc.Blocks(parameters["input_current_a"], line["dac_intercept_a"], line["dac_step_a"])
     model_code = dc.mean_code(model)
     print(f"offset_mv = {parameters['offset_v'] * 1e3:.4f}")
-    print(f"element_step_ua = {line['dac_slope_a'] * 1e6:.4f}")
-    print(f"element_high_dc_ua = {parameters['element_high_a'] * 1e6:.4f}")
+    print(f"dac_intercept_ua = {line['dac_intercept_a'] * 1e6:.4f}")
+    print(f"dac_step_ua = {line['dac_step_a'] * 1e6:.4f}")
 
     # whole modulator
     log, seconds = spice.run(transient_deck(prefix, vin, vdd, vrefp, vcm, trimmed["code"]), folder / "loop", "loop", minutes=38)
     cpu += seconds
-    if "Transient op" in log:
-        print("note: the operating point converged only through the transient fallback")
     time, signals = read_record(folder / "loop" / "codes.txt")
     edges_at = FIRST_EDGE + TS * np.arange(100)
     edges_at = edges_at[edges_at > RELEASE][: DISCARDED + SETTLING + MEASURED]

@@ -56,13 +56,12 @@ xdac x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 sum vrefp 0 noovar_dac
 * switches with the loop running
 vrun run 0 {vdd}
 vtest test_open 0 0
-xswitches sum vint vtune vmid run test_open vdd 0 noovar_switches
-xwvtune vtune 0 cparasitic c=8f
+xswitches sum vint run test_open vdd 0 noovar_switches
 
 * v-to-i at the mid trim code into the ring
 * the ring is left out of reset, since its reset state gives no operating point, and its control pin sees only gates
 vtrim trim_high 0 {vdd}
-xvi vtune 0 0 0 0 trim_high ictl ivi_load vdd 0 noovar_vi
+xvi vint vmid test_open 0 0 0 0 trim_high ictl ivi_load vdd 0 noovar_vi
 xvco ictl trim_high p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 vdd 0 noovar_vco
 xwictl ictl 0 cparasitic c=8f
 
@@ -73,7 +72,7 @@ op
 
 * ota, bias and v-to-i operating points
 let outside = 0
-foreach device n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos n.xvi.xbias.nsg13_lv_nmos n.xvi.xoffset.nsg13_lv_nmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xboost_sink.nsg13_lv_nmos n.xvi.xboost.nsg13_lv_nmos n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xboost_diode.nsg13_lv_pmos n.xvi.xboost_load.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos
+foreach device n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xbooster.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos n.xvi.xbooster_load.nsg13_lv_pmos n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xreplica_diode.nsg13_lv_pmos n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos
   let vgs = abs(@{$device}[vgs])
   let vds = abs(@{$device}[vds])
   let vdsat = abs(@{$device}[vdss])

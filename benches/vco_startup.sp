@@ -4,17 +4,15 @@
 .option method=gear reltol=1e-4 itl1=400
 
 * supply ramp in place of an operating point, which often fails with the flops and the V-to-I
-* reset is held for 14 ns, until the bias has settled
+* reset is held for 18 ns, until the bias has settled
 vsupply vdd 0 pwl(0 0 1n {vdd})
 vmid_source vmid_ideal 0 0.6
 rmid vmid_ideal vmid 200
 vcm_source vcm_ideal 0 0.6
 rintegrator vcm_ideal vint 1k
-rsum vcm_ideal sum 4k
 vtest test_open 0 {vdd}
-vrun run 0 0
 vclock clock 0 0
-vreset rst_n 0 pwl(0 0 14n 0 14.05n {vdd})
+vreset rst_n 0 pwl(0 0 18n 0 18.05n {vdd})
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
@@ -24,8 +22,7 @@ vtrim4 trim4 0 {vdd}
 ibench ibias 0 pwl(0 0 1n 20u)
 xbias ibias iota ivi vdd 0 noovar_bias
 xota_bias iota iota 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xswitches sum vint vtune vmid run test_open vdd 0 noovar_switches
-xvi vtune trim0 trim1 trim2 trim3 trim4 ictl ivi vdd 0 noovar_vi
+xvi vint vmid test_open trim0 trim1 trim2 trim3 trim4 ictl ivi vdd 0 noovar_vi
 vmeter_vco vdd vdd_vco 0
 xvco ictl rst_n p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 vdd_vco 0 noovar_vco
 
@@ -49,9 +46,9 @@ xflop14 q14 clock p14 vdd vdd 0 sg13g2_dfrbpq_1
 .control
 set num_threads=1
 save v(p0) v(vdd) i(vmeter_vco)
-tran 5p 62n 0 20p uic
+tran 5p 62n 0 40p uic
 let threshold = v(vdd)[length(v(vdd)) - 1] / 2
-let release = 14.025e-9
+let release = 18.025e-9
 
 * rising edges of p0
 let edges = vector(5)

@@ -6,10 +6,10 @@ xbias ibias iota ivi vdd vss noovar_bias
 * integrator
 xrc vin sum vint vss noovar_rc
 xota sum vcm vint iota vdd vss noovar_ota
-xswitches sum vint vtune vmid run test_open vdd vss noovar_switches
+xswitches sum vint run test_open vdd vss noovar_switches
 
 * quantizer
-xvi vtune trim0 trim1 trim2 trim3 trim4 ictl ivi vdd vss noovar_vi
+xvi vint vmid test_open trim0 trim1 trim2 trim3 trim4 ictl ivi vdd vss noovar_vi
 xvco ictl rst_n p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 vdd vss noovar_vco
 xsampler clk rst_n p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 run vrefp vrefn vddd vss noovar_sampler
 
@@ -20,7 +20,6 @@ xdac x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 sum vrefp vss noovar_dac
 * the summing node runs past all 15 element ends, so it carries the most wire
 xwsum sum vss cparasitic c=25f
 xwvint vint vss cparasitic c=15f
-xwvtune vtune vss cparasitic c=8f
 xwictl ictl vss cparasitic c=8f
 xwrun run vss cparasitic c=5f
 xwp0 p0 vss cparasitic c=4f

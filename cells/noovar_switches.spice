@@ -1,8 +1,7 @@
-.subckt noovar_switches sum vint vtune vmid run test_open vdd vss
+.subckt noovar_switches sum vint run test_open vdd vss
 
 * mode decode
 xinvert_run run_n run vdd vss sg13g2_inv_1
-xinvert_test test_n test_open vdd vss sg13g2_inv_1
 xreset_or reset run_n test_open vdd vss sg13g2_or2_1
 xinvert_reset reset_n reset vdd vss sg13g2_inv_1
 
@@ -10,18 +9,9 @@ xinvert_reset reset_n reset vdd vss sg13g2_inv_1
 xreset_n sum reset vint vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ about 1 kohm at 0.6 v, discharges cint in a few ns
 xreset_p sum reset_n vint vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ twice the nmos for its lower mobility
 
-* tuning path, vint to vtune
-xtune_n vint test_n vtune vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 350 ohm in series with the 20 kohm v-to-i resistor
-xtune_p vint test_open vtune vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ twice the nmos for its lower mobility
-
-* open-loop test path, vmid to vtune
-xmid_n vmid test_open vtune vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ same drop as the tuning path
-xmid_p vmid test_n vtune vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u  $ twice the nmos for its lower mobility
-
 * wire loads
-xc_vtune vtune vss cparasitic c=4f
+xc_run_n run_n vss cparasitic c=2f
 xc_reset reset vss cparasitic c=2f
 xc_reset_n reset_n vss cparasitic c=2f
-xc_test_n test_n vss cparasitic c=3f
 
 .ends noovar_switches

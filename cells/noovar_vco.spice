@@ -4,8 +4,8 @@
 xmaster_n ictl ictl degeneration vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ same size as a stage's starving nmos
 * the master's source resistor makes the stages' current grow faster than ictl, which cancels the ring's own compression
 xdegeneration degeneration vss vss rppd w=0.5u l=5.5u b=0  $ 3 kohm, flattest frequency per ictl over 6 to 30 ua
-xmirror_n vbp ictl vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ twice ictl into the pmos master, for a faster vbp
-xmaster_p vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u  $ twice a stage's width at twice its current
+xmirror_n vbp ictl vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ ictl into the pmos master, as a stage's starving nmos, within the 0.15 mw budget
+xmaster_p vbp vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ as a stage's starving pmos at its current
 xc_ictl ictl vss cparasitic c=8f
 xc_degeneration degeneration vss cparasitic c=1f
 xc_vbp vbp vss cparasitic c=8f

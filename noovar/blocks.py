@@ -1,27 +1,37 @@
-"""Block simulations that feed the model's mean code: OTA offset, input current and DAC element currents."""
+"""Block simulations that feed the model's mean code: OTA offset, input current and the DAC's mean current."""
 
 from pathlib import Path
 
 import numpy as np
 
+from model import dc
 from noovar import edges, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "noovar.spice"
 
 
+RAMP = 1e-9
+SETTLED = 20e-9
+
+
+def ramp(level):
+    return f"pwl(0 0 {RAMP:.3g} {level})"
+
+
 def sources(vdd, vrefp, vcm, vin, trim=16, driven=False, test_open=True):
-    """Bench sources around one noovar instance named xdut. A driven bench brings its own clk and rst_n."""
+    """Bench sources around one noovar instance named xdut, ramped from zero for a run with uic.
+    A driven bench brings its own clk and rst_n."""
     bits = [(trim >> k) & 1 for k in range(5)]
     lines = [
-        f"vsupply vdd 0 {vdd}", f"vsupplyd vddd 0 {vdd}", f"vreference vrefp 0 {vrefp}", "vreferencen vrefn 0 0",
-        f"vcommon vcm 0 {vcm}", "vmiddle vmid 0 0.6", "ibiasing ibias 0 20u",
-        f"vsource source 0 {vin}", "rsource source vin 1k",
+        f"vsupply vdd 0 {ramp(vdd)}", f"vsupplyd vddd 0 {ramp(vdd)}", f"vreference vrefp 0 {ramp(vrefp)}",
+        "vreferencen vrefn 0 0", f"vcommon vcm 0 {ramp(vcm)}", f"vmiddle vmid 0 {ramp(0.6)}",
+        f"ibiasing ibias 0 {ramp('20u')}", f"vsource source 0 {ramp(vin)}", "rsource source vin 1k",
     ]
-    lines += [f"vtrim{k} trim{k} 0 {vdd if bit else 0}" for k, bit in enumerate(bits)]
+    lines += [f"vtrim{k} trim{k} 0 {ramp(vdd) if bit else 0}" for k, bit in enumerate(bits)]
     if not driven:
         lines += ["vclock clk 0 0", "vreset rst_n 0 0"]
-    lines.append(f"vtest test_open 0 {vdd if test_open else 0}")
+    lines.append(f"vtest test_open 0 {ramp(vdd) if test_open else 0}")
     bits_out = " ".join(f"b{k}" for k in range(15))
     lines.append(f"xdut vin vcm vmid vrefp vrefn ibias clk rst_n test_open trim0 trim1 trim2 trim3 trim4 {bits_out} vdd vddd 0 noovar")
     lines += [f"cload{k} b{k} 0 5f" for k in range(15)]
@@ -29,35 +39,33 @@ def sources(vdd, vrefp, vcm, vin, trim=16, driven=False, test_open=True):
 
 
 def dc_parameters(prefix, folder, vin, vdd, vrefp, vcm):
-    """Summing-node voltage, input current and element currents at this corner, in amperes and volts."""
+    """Summing-node voltage and input current at this corner, with the integrator held in reset."""
     folder = Path(folder)
 
-    # integrator held in reset, so the OTA alone sets the summing node
+    # integrator held in reset, so the OTA alone sets the summing node. The operating point of the whole
+    # modulator often fails with the V-to-I, so the run starts from a supply ramp and waits for the bias to settle.
     deck = f"""* offset and input current
 {prefix}
 .include {TOP}
 {sources(vdd, vrefp, vcm, vin)}
-.tran 10p 10n
-.meas tran vsum find v(xdut.sum) at=9.9n
-.meas tran vpin find v(vin) at=9.9n
-.meas tran vsrc find v(source) at=9.9n
+.tran 20p {SETTLED + 10e-9:.3g} uic
+.meas tran vsum avg v(xdut.sum) from={SETTLED:.3g} to={SETTLED + 10e-9:.3g}
+.meas tran vpin avg v(vin) from={SETTLED:.3g} to={SETTLED + 10e-9:.3g}
+.meas tran vsrc avg v(source) from={SETTLED:.3g} to={SETTLED + 10e-9:.3g}
 """
     log, cpu_top = spice.run(deck, folder, "offset")
     found = spice.values(log)
     vsum = found["vsum"]
     input_current = (found["vsrc"] - found["vpin"]) / 1e3
 
-    # elements from real XORs, held high, held low, and left open
-    xors = []
-    for copy, (a, b) in (("high", ("vdd", "0")), ("low", ("0", "0"))):
-        for k in range(15):
-            xors.append(f"xxor{copy}{k} x{copy}{k} {a} {b} vrefp vrefn sg13g2_xor2_1")
+    # dac conductance seen from the summing node, elements driven by real xors held low
+    step = 0.01
+    xors = [f"xxor{copy}{k} x{copy}{k} 0 0 vrefp vrefn sg13g2_xor2_1" for copy in ("low", "high") for k in range(15)]
     dacs = []
-    for copy in ("high", "low", "open"):
+    for copy, level in (("low", vsum - step / 2), ("high", vsum + step / 2)):
         inputs = " ".join(f"x{copy}{k}" for k in range(15))
-        dacs.append(f"xdac{copy} {inputs} sum{copy} vrefp 0 noovar_dac")
-        dacs.append(f"vsum{copy} sum{copy} 0 {vsum}")
-    deck = f"""* element currents
+        dacs += [f"xdac{copy} {inputs} sum{copy} vrefp 0 noovar_dac", f"vsum{copy} sum{copy} 0 {level}"]
+    deck = f"""* dac conductance
 {prefix}
 vsupply vdd 0 {vdd}
 vreference vrefp 0 {vrefp}
@@ -67,77 +75,97 @@ vreferencen vrefn 0 0
 .op
 .control
 run
-let current_high = i(vsumhigh)
 let current_low = i(vsumlow)
-let current_open = i(vsumopen)
-print current_high current_low current_open
+let current_high = i(vsumhigh)
+print current_low current_high
 .endc
 """
-    log, cpu_dac = spice.run(deck, folder, "elements")
+    log, cpu_dac = spice.run(deck, folder, "conductance")
     found = spice.values(log)
-    try:
-        high, low, fixed = found["current_high"], found["current_low"], found["current_open"]
-    except KeyError as error:
-        raise spice.SimulationError(f"element currents missing from {folder}/elements.log") from error
-    return {
-        "vsum_v": vsum, "offset_v": vsum - vcm, "input_current_a": input_current,
-        "element_high_a": (high - fixed) / 15, "element_low_a": (low - fixed) / 15, "fixed_a": fixed,
-        "cpu_s": cpu_top + cpu_dac,
-    }
+    if "current_low" not in found or "current_high" not in found:
+        raise spice.SimulationError(f"the dac conductance deck printed no currents; see {folder}/conductance.log")
+    conductance = (found["current_low"] - found["current_high"]) / step
+    if not conductance > 0:
+        raise spice.SimulationError(f"the dac conductance came out at {conductance:g} S")
+
+    return {"vsum_v": vsum, "offset_v": vsum - vcm, "input_current_a": input_current, "dac_conductance_s": conductance,
+            "cpu_s": cpu_top + cpu_dac}
 
 
-# constant codes for the dac line, one stretch each, with the ring's rotation
-LINE_CODES = (4, 11)
-LINE_SAMPLES = 6
-LINE_SKIPPED = 1
+# two stretches of the code sequence that an ideal loop gives at a low and a high mean code, as the ring's arcs.
+# Constant codes read 2 uA high against such sequences at mid-scale, so they are not used.
+LINE_MEANS = (4.37, 10.63)
+LINE_SAMPLES = 24
+LINE_SKIPPED = 2
 RESET_SAMPLES = 2
 
 
-def rotating_flips(code, samples, start=0):
-    """Flips of a ring that advances by code stages in every sample."""
-    rows = []
-    for n in range(samples):
-        first = (start + n * code) % 15
+def arcs(codes, start=0):
+    """Flips of a ring whose edge advances by each code in turn."""
+    rows, first = [], start
+    for code in codes:
         rows.append([1 if (k - first) % 15 < code else 0 for k in range(15)])
-    return rows
+        first = (first + int(code)) % 15
+    return rows, first
+
+
+def line_codes():
+    """The code of every sample of the pattern, resets included."""
+    codes = [0] * RESET_SAMPLES
+    for mean in LINE_MEANS:
+        codes += [int(code) for code in dc.ideal_codes(mean)[:LINE_SAMPLES]]
+    return codes
 
 
 def line_pattern():
-    flips = [[0] * 15] * RESET_SAMPLES
-    position = 0
-    for code in LINE_CODES:
-        flips += rotating_flips(code, LINE_SAMPLES, position)
-        position = (position + LINE_SAMPLES * code) % 15
-    return np.array(flips, dtype=int)
+    rows, _ = arcs(line_codes()[RESET_SAMPLES:])
+    return np.array([[0] * 15] * RESET_SAMPLES + rows, dtype=int)
 
 
 def stretch_windows(first_edge, ts=edges.TS):
-    """(start, stop) of the averaged samples of each code, from the clock edge of the first sample."""
+    """(start, stop) of the averaged samples of each stretch. A sample's current flows about half a period late."""
     windows = []
-    for index in range(len(LINE_CODES)):
+    for index in range(len(LINE_MEANS)):
         first = RESET_SAMPLES + index * LINE_SAMPLES + LINE_SKIPPED
-        windows.append((first_edge + first * ts, first_edge + (RESET_SAMPLES + (index + 1) * LINE_SAMPLES) * ts))
+        last = RESET_SAMPLES + (index + 1) * LINE_SAMPLES
+        windows.append((first_edge + (first + 0.5) * ts, first_edge + (last + 0.5) * ts))
     return windows
 
 
-def line_from_means(means):
-    """Slope (per code) and intercept of the mean dac current against the code."""
-    (low, high), (current_low, current_high) = LINE_CODES, means
-    slope = (current_high - current_low) / (high - low)
-    if not slope > 0:
-        raise spice.SimulationError(f"the dac current does not rise with the code (slope {slope:g} A)")
-    return slope, current_low - low * slope
+def stretch_means():
+    """Mean code of the averaged samples of each stretch."""
+    codes = line_codes()
+    found = []
+    for index in range(len(LINE_MEANS)):
+        first = RESET_SAMPLES + index * LINE_SAMPLES + LINE_SKIPPED
+        found.append(float(np.mean(codes[first:RESET_SAMPLES + (index + 1) * LINE_SAMPLES])))
+    return found
 
 
-def dac_line(prefix, folder, vdd):
-    """Mean current of the real sampler, xors and dac into the integrator at two constant codes."""
+def line_from_means(currents, codes):
+    """Intercept and step per code of the mean dac current, I = A + B c, through two stretches."""
+    if len(currents) != 2 or len(codes) != 2 or not all(np.isfinite([*currents, *codes])):
+        raise spice.SimulationError("the dac line needs two finite mean currents and their codes")
+    step = (currents[1] - currents[0]) / (codes[1] - codes[0])
+    if not step > 0:
+        raise spice.SimulationError(f"the dac current does not rise with the code (step {step:g} A)")
+    return float(currents[0] - step * codes[0]), float(step)
+
+
+def at_summing_voltage(currents, voltages, target, conductance):
+    """Dac currents moved from the summing-node voltages at which they were measured to one target voltage."""
+    return [current - conductance * (target - voltage) for current, voltage in zip(currents, voltages)]
+
+
+def dac_line(prefix, folder, vdd, vsum, conductance):
+    """Mean current of the real sampler, xors and dac into the integrator over two stretches of codes."""
     folder = Path(folder)
     flips = line_pattern()
 
     # input set near balance for each stretch, so that vint stays in range
     points = [(0, 0.6)]
-    for index, code in enumerate(LINE_CODES):
-        level = 0.6 + (7.5 - code) / 20
+    for index, mean in enumerate(LINE_MEANS):
+        level = 0.6 + (7.5 - mean) / 20
         begin = edges.FIRST_SAMPLE + (RESET_SAMPLES + index * LINE_SAMPLES) * edges.TS - edges.TS
         points += [(begin, points[-1][1]), (begin + 0.1e-9, level)]
     # a looser reltol moved the mean current by 0.01 of a step and runs three times faster
@@ -150,6 +178,10 @@ def dac_line(prefix, folder, vdd):
     first = clock_edges[clock_edges > edges.FIRST_SAMPLE - edges.TS / 2]
     if len(first) == 0:
         raise spice.SimulationError("the dac line deck shows no clock edge")
-    means = [edges.mean_between(times, traces["probe"], start, stop) for start, stop in stretch_windows(first[0])]
-    slope, intercept = line_from_means(means)
-    return {"dac_slope_a": slope, "dac_intercept_a": intercept, "cpu_s": cpu}
+    windows = stretch_windows(first[0])
+    currents = [edges.mean_between(times, traces["probe"], start, stop) for start, stop in windows]
+    voltages = [edges.mean_between(times, traces["sum"], start, stop) for start, stop in windows]
+
+    # the integrator's summing node does not sit at vsum here, so the currents are taken back to it
+    intercept, step = line_from_means(at_summing_voltage(currents, voltages, vsum, conductance), stretch_means())
+    return {"dac_intercept_a": intercept, "dac_step_a": step, "summing_voltages_v": voltages, "cpu_s": cpu}

@@ -173,7 +173,7 @@ vprobe dac_sum sum 0
 xbias ibias iota ivi vdd 0 noovar_bias
 xota sum vcm vint iota vdd 0 noovar_ota
 xrc vin sum vint 0 noovar_rc
-xswitches sum vint vtune vmid run test_open vdd 0 noovar_switches
+xswitches sum vint run test_open vdd 0 noovar_switches
 rivi ivi 0 10k
 
 .control
@@ -275,12 +275,12 @@ def analyse(times, traces, flips, vdd=1.2):
     return figures
 
 
-def edges(prefix, folder, corner=None):
+def edges(prefix, folder, corner=None, reltol="1e-3"):
     """Run the edge deck and return delay_ts, duty, charge_rise_c, charge_fall_c, charge_glitch_c and cpu_s."""
     corner = corner or spice.corner_from_environment()
     flips = flip_pattern()
     begun = time.process_time()
-    log, cpu = spice.run(deck(prefix, flips, corner["vdd"]), folder, "edges")
+    log, cpu = spice.run(deck(prefix, flips, corner["vdd"], reltol=reltol, step=20e-12), folder, "edges")
     if "transient op" in log.lower():
         raise spice.SimulationError("edge deck fell back to a transient operating point")
     times, traces = read_waveforms(Path(folder) / "edges.txt")

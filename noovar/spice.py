@@ -78,7 +78,7 @@ def run(deck, folder, name="run", minutes=30):
 def values(log):
     """{name: last value} of the lines 'name = number' in a log."""
     found = {}
-    for name, value in re.findall(rf"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$", log):
+    for name, value in re.findall(rf"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s+(?:from|at|targ|trig)=.*)?\s*$", log):
         found[name.lower()] = float(value)
     return found
 

@@ -12,7 +12,7 @@ BASE_UNITS = 30
 MID_TRIM = 16
 CODES = range(32)
 MOST_RUNS = 6
-RELEASE_NS = 12
+RELEASE_NS = 16
 RUN_NS = RELEASE_NS + 24
 SETTLE_NS = RELEASE_NS + 2
 LEAST_PHASES = 5
@@ -58,7 +58,7 @@ def next_code(mean_codes, target=TARGET_CODE):
     return (low + high) // 2
 
 
-def deck(prefix, vdd, temperature=TEMPERATURE, trim_code=0, vtune=0.6):
+def deck(prefix, vdd, temperature=TEMPERATURE, trim_code=0, vtune=0.6, test_open=True):
     phases = " ".join(f"p{k}" for k in range(15))
     trims = " ".join(f"trim{k}" for k in range(5))
     flops = "\n".join(f"xflop{k} q{k} clock p{k} vdd vdd 0 sg13g2_dfrbpq_1" for k in range(15))
@@ -70,22 +70,20 @@ def deck(prefix, vdd, temperature=TEMPERATURE, trim_code=0, vtune=0.6):
 .option method=gear reltol=1e-4 itl1=400
 vsupply vdd 0 pwl(0 0 1n {vdd})
 .param vtune_level = {vtune}
+.param test_level = {vdd if test_open else 0}
 {levels}
-vmid_source vmid_ideal 0 {{vtune_level}}
+vmid_source vmid_ideal 0 0.6
 rmid vmid_ideal vmid 200
-vcm_source vcm_ideal 0 0.6
-rintegrator vcm_ideal vint 1k
-rsum vcm_ideal sum 4k
-vtest test_open 0 {vdd}
-vrun run 0 0
+vtune_source vtune_ideal 0 {{vtune_level}}
+rtune vtune_ideal vint 50
+vtest test_open 0 {{test_level}}
 vclock clock 0 0
 vreset rst_n 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.05}n {vdd})
 {sources}
 ibench ibias 0 pwl(0 0 1n 20u)
 xbias ibias iota ivi vdd 0 noovar_bias
 xota_bias iota iota 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xswitches sum vint vtune vmid run test_open vdd 0 noovar_switches
-xvi vtune {trims} ictl ivi vdd 0 noovar_vi
+xvi vint vmid test_open {trims} ictl ivi vdd 0 noovar_vi
 xvco ictl rst_n {phases} vdd 0 noovar_vco
 {flops}
 """

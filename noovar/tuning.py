@@ -11,9 +11,10 @@ TARGET_CODES = [7.5, 10.5, 4.5, 13.0, 2.0, 14.5, 0.5]
 FIRST_VTUNES = [0.60, 0.68]
 LEAST_VTUNE, MOST_VTUNE = 0.30, 0.95
 SATURATION_MARGIN = 0.05
-VI_DEVICES = {"xbias": "nmos", "xoffset": "nmos", "xclamp": "nmos", "xboost_sink": "nmos", "xboost": "nmos",
-              "xcommon_gate": "nmos", "xboost_diode": "pmos", "xboost_load": "pmos", "xflip_diode": "pmos",
-              "xflip": "pmos", "xtune_diode": "pmos", "xbase_mirror": "pmos"}
+VI_DEVICES = {"xbias": "nmos", "xsink": "nmos", "xreplica_sink": "nmos", "xclamp": "nmos", "xclamp_cascode": "nmos",
+              "xbooster": "nmos", "xreplica_booster": "nmos", "xcommon_gate": "nmos", "xreplica_common_gate": "nmos",
+              "xbooster_load": "pmos", "xreplica_booster_load": "pmos", "xreplica_diode": "pmos", "xreplica_mirror": "pmos",
+              "xflip_diode": "pmos", "xflip": "pmos", "xtune_diode": "pmos", "xbase_mirror": "pmos"}
 
 
 class TuningError(RuntimeError):
@@ -74,7 +75,7 @@ def tuning_curve(prefix, folder, trim_code, vdd=None):
     """Sweep vtune in open-loop mode so that codes 0.5 to 14.5 are covered."""
     vdd = vdd if vdd is not None else float(os.environ.get("SIGNOFF_VDD", 1.2))
     begun = os.times()
-    simulator = trim.Simulator(trim.deck(prefix, vdd, temperature=None, trim_code=trim_code), folder, vdd,
+    simulator = trim.Simulator(trim.deck(prefix, vdd, temperature=None, trim_code=trim_code, test_open=False), folder, vdd,
                            temperature=None, name="tuning")
     points, operating, saturated = [], {}, True
     try:

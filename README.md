@@ -11,16 +11,36 @@ code (0 to 15, 7.5 at 125 MHz).
  vin ─1k(bench)─ Rin ──┬──────────────┐
                        │  Rz    Cint  │
        15 x Rdac, Rfix ┼──/\/───||────┤
-              ▲        │    OTA       │ vint            vmid (test_open)
-              │        └──(-)  ───────┴── TG ──┬────────┴── V-to-I ── trim[4:0]
-              │    vcm ───(+)                  │                │ ictl
-              │                                │   15-stage ring + buffers ── p[14:0]
+              ▲        │    OTA       │ vint        vmid, test_open
+              │        └──(-)  ───────┴──────────────┴── V-to-I ── trim[4:0]
+              │    vcm ───(+)                             │ ictl
+              │                             15-stage ring + buffers ── p[14:0]
    x[14:0]    └── 15 XOR (on vrefp) ◄── rank 2 (early clock) ◄── rank 1 flip-flops ◄── clk
                   └──► bits[14:0] to the decimator
 ```
 
-The nominal transfer is inverting: the mean code is 7.5 − 20/V · (vin − 0.6 V) over the input range 0.35 to
-0.85 V.
+The nominal transfer is inverting, since a high code lowers vint and slows the ring. The mean code is
+7.5 − 20/V · (vin − 0.6 V) over the input range 0.35 to 0.85 V.
+
+## Design
+
+Rank 1 of the sampler samples the ring and rank 2 holds the previous sample. Rank 2 is clocked about 165 ps ahead of
+rank 1 (a delay gate in rank 1's clock), so a stage that flips in two successive samples makes a full glitch at its
+XOR, and the charge lost at the edges is a linear function of the codes. Every XOR returns to zero for the skew in
+each sample, so an active element conducts for about 0.92 Ts. The elements are scaled by that duty (110 kΩ with the
+XOR) and a fixed rppd element of about 88 kΩ from vrefp to the summing node cancels the offset that the return to
+zero would otherwise give. Each element is four series rppd devices, so the simulation carries its distributed RC.
+
+The V-to-I has no differential pair. The integrator's output drives a 20 kΩ rppd into the regulated source of a
+common-gate NMOS, and a matched replica branch from vmid subtracts its current, so the tuning current is
+I0 + (vint − vmid)/R with I0 ratioed from the bias input. In test mode NMOS switches at the common-gate sources, where
+the voltage is low and constant, feed the input branch from vmid instead of vint. The trim mirror (30 + trim)/46
+follows the summation, so f0 and Kvco move together, and a clamp keeps the ring below about 280 MHz at any vint.
+
+rst_n low holds ring stage 0, clears both flop ranks and closes the integrator reset. Two flops in the sampler hold
+the integrator in reset until the second clock edge after rst_n rises, so a release just after a clock edge does not
+let the DAC charge Cint with every element low. test_open holds the integrator in reset and ties the tuning input to
+vmid.
 
 ## Results
 
@@ -42,7 +62,21 @@ make typical                                                             # whole
 `.ci/run` does the first line, then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`.
 
-CPU_TABLE
+Every bench prints its CPU time as cpu_s. The figures below are single runs of `signoff sim` at typical on this
+machine (8 cores, one ngspice thread a run). The whole of CI runs `signoff run` on every corner and mismatch sample
+and takes about 90 minutes, against the 30 minutes that the specification aims at. The agreement rows, which run the
+whole modulator on transistors at four inputs and three corners, take most of it.
+
+| Bench | What it simulates | CPU a run |
+|---|---|---|
+| dc_codes | trim search, offset deck, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | CPU_DC |
+| model | trim search, tuning curve with flop loads, edge deck | 22 min |
+| vco_trim | trim search and codes 0, 16 and 31 | 5 to 10 min |
+| vco_startup | ring from reset release | 2.5 min |
+| ota_loop | loop gain with the integrator's loads | 15 s |
+| noise | .noise from vin to the ring control current | 10 s |
+| make tables | gm/ID, ring and sampler sweeps (three in parallel) | about 11 min |
+
 
 ## Layout of the project
 

@@ -5,4 +5,4 @@ one trim code in four, after gmin and source stepping, and nodesets on the V-to-
 code. The trim, tuning and start-up decks now start from a supply ramp with uic: vdd and the 20 uA bias ramp in 1 ns
 and rst_n holds the ring while the bias settles. The first version released at 6 ns, when ictl was still 12 % low and
 about to overshoot by 20 %, so the start-up deck read 15 ns of settling that belonged to the bias. The trim deck now
-releases at 12 ns and takes periods from 14 ns, 36 ns a code in all, and the start-up deck releases at 14 ns.
+releases at 16 ns and takes periods from 18 ns, 40 ns a code in all.
