@@ -24,8 +24,8 @@ def transient_deck(prefix, vin, vdd, vrefp, vcm, trim_code):
 {prefix}
 .include {blocks.TOP}
 {blocks.sources(vdd, vrefp, vcm, vin, trim=trim_code, driven=True, test_open=False)}
-* clock and reset from real gates with real edges, cells that the sampler also uses. The run starts from a supply ramp, since the operating
-* point of the whole modulator often fails with the V-to-I, and rst_n is released once its bias has settled.
+* clock and reset through real gates, of kinds that the sampler also uses. The run starts from a supply
+* ramp, since the whole modulator's operating point often fails, and rst_n waits for the V-to-I's bias.
 vclocksupply clocksupply 0 {blocks.ramp(vdd)}
 vclockpulse clockpulse 0 pulse(0 {vdd} {FIRST_EDGE - 60e-12} 50p 50p {TS / 2 - 50e-12} {TS})
 xclockbuffer clk clockpulse clocksupply 0 sg13g2_buf_4

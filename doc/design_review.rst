@@ -27,8 +27,10 @@ the design, and no limit of the specification was eased.
    * - R2
      - A differential pair at the tuning input cannot take vint at 1.14 V, and was fully steered at counts 0 and 15.
      - serious
-     - No pair at vint. A rppd resistor feeds the source of a common-gate NMOS with an offset current, every device
-       saturated for vint 0.35 to 0.85 V at slow_cold. Kvco is about 750 MHz/V.
+     - No pair at vint. A rppd resistor feeds the regulated source of a common-gate NMOS, and a matched replica
+       branch from vmid subtracts its current, so the zero of the tuning current sits at vmid and the centre current
+       is ratioed from the bias. The test switch sits at the common-gate sources, where the voltage is low and
+       constant. Kvco is about 690 MHz/V at typical.
      - The model bench's tuning sweep over codes 0.5 to 14.5 with the V-to-I operating-point check, at every
        corner. The full-scale DC run at slow_cold is the make target ``fullscale``.
    * - R3
@@ -114,8 +116,9 @@ the design, and no limit of the specification was eased.
      - The rank skew returns every XOR to zero for the skew in each sample, so an element conducts for about 0.9 Ts.
        With plain 120 kOhm elements the mean code at 0.6 V is 8.33, not 7.5.
      - serious
-     - Elements are scaled to the measured duty times 120 kOhm, and a fixed rppd element from vrefp to the summing
-       node cancels the offset. The model's DC part takes the duty and edge charge from the sampler deck.
+     - Elements are scaled to the measured duty (0.917 at typical) times 120 kOhm, and a fixed rppd element of
+       about 88 kOhm from vrefp to the summing node cancels the offset. The model's DC part takes the DAC's mean
+       current against the code from a deck of the real sampler, XORs and DAC into the integrator.
      - conversion_typical and agreement in dc_codes.
 
 The XOR drives its element directly and without return to zero by design. A return-to-zero DAC gated by the clock

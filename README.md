@@ -44,7 +44,25 @@ vmid.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads), none yet from
+an extracted layout, and was made by `signoff sim signoff/noovar.toml BENCH` on the corner named. `signoff run` in CI
+makes the same figures at every corner and holds them to the specification's limits; its table lands in
+`build/signoff/noovar/spec/table.md`. What is not met yet stands in `signoff/pending`.
+
+| Row | Limit | Typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+DC_ROWS| VCO centre after trim (at 27 C) | ≤ 2 % | 0.054 % (code 12) | 0.389 % (code 22) | 0.915 % (code 7) | vco_trim, schematic |
+| trim range down / up (at 27 C) | ≥ 25 % each | 35.2 / 30.9 % | 34.7 / 29.8 % | 36.8 / 33.2 % | vco_trim, schematic |
+| VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 1.90 % | not run yet | not run yet | model bench, schematic |
+| ring start-up from reset | ≤ 20 ns | 0.34 ns | 0.67 ns | 0.27 ns | vco_startup, schematic |
+| integrator loop phase margin | ≥ 55° | 65.5° | 63.2° (72.9° at 105 C) | 65.3° | ota_loop, schematic |
+| input-referred noise, 8 MHz band | ≤ 60 µV | 81.8 µV, unmet | 90.1 µV, unmet | 78.5 µV, unmet | noise, an estimate from .noise, schematic |
+| SNDR, SFDR | ≥ 62 dB, 72 dBc | the model of errors and noise is not built yet | | | |
+| power with the decimator | ≤ 4.5 mW | the decimator is not built yet | | | |
+
+The model bench at typical also gives Kvco = 687 MHz/V, a clock-to-DAC delay of 0.46 Ts, a duty of 0.912 for an
+active element, and charges of +0.98 fC a rise, −0.08 fC a fall and +1.65 fC a glitch against ideal steps.
+
 
 ## Running it
 
