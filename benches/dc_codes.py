@@ -97,7 +97,7 @@ def main():
     input_current = (vin - codes.time_average(time, vpin, start, stop)) / 1e3
     analog = supply + sampler + reference + common + bias
 
-    print("codes = " + " ".join(str(int(code)) for code in samples))
+    print("codes: " + " ".join(str(int(code)) for code in samples))
     print(f"mean_code = {mean:.4f}")
     print(f"model_code = {model_code:.4f}")
     print(f"nominal_code = {dc.nominal_code(vin):.4f}")

@@ -80,10 +80,12 @@ xr14_2 element14_2 element14_3 vss rppd w=0.5u l=52.1u ; quarter of 110 kohm wit
 xr14_3 element14_3 sum vss rppd w=0.5u l=52.1u ; quarter of 110 kohm with the xor, duty 0.917
 
 * fixed element vrefp to sum
-xfixed0 vrefp fixed_1 vss rppd w=0.5u l=42.7u ; quarter of 88 kohm, cancels return to zero
-xfixed1 fixed_1 fixed_2 vss rppd w=0.5u l=42.7u ; quarter of 88 kohm, cancels return to zero
-xfixed2 fixed_2 fixed_3 vss rppd w=0.5u l=42.7u ; quarter of 88 kohm, cancels return to zero
-xfixed3 fixed_3 sum vss rppd w=0.5u l=42.7u ; quarter of 88 kohm, cancels return to zero
+* 88 kohm from the duty alone left the mean code 0.34 LSB high at typical, since the edges lose charge as well.
+* 61.5 kohm moves the DAC line's intercept by the 2.9 uA that this takes.
+xfixed0 vrefp fixed_1 vss rppd w=0.5u l=29.8u ; quarter of 61.5 kohm, cancels return to zero and edge loss
+xfixed1 fixed_1 fixed_2 vss rppd w=0.5u l=29.8u ; quarter of 61.5 kohm, cancels return to zero and edge loss
+xfixed2 fixed_2 fixed_3 vss rppd w=0.5u l=29.8u ; quarter of 61.5 kohm, cancels return to zero and edge loss
+xfixed3 fixed_3 sum vss rppd w=0.5u l=29.8u ; quarter of 61.5 kohm, cancels return to zero and edge loss
 
 * wiring
 xwire0 x0 vss cparasitic c=3f

@@ -24,7 +24,7 @@ xbuffer0 p0 n0 vdd vss sg13g2_buf_1  $ one flop input and its wire, rail to rail
 xc_n0 n0 vss cparasitic c=2f
 xc_p0 p0 vss cparasitic c=4f
 
-* stage 1
+* stage 1, sized as stage 0
 xstarve_p1 sp1 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p1 n1 n0 sp1 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n1 n1 n0 sn1 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -34,7 +34,7 @@ xbuffer1 p1 n1 vdd vss sg13g2_buf_1
 xc_n1 n1 vss cparasitic c=2f
 xc_p1 p1 vss cparasitic c=4f
 
-* stage 2
+* stage 2, sized as stage 0
 xstarve_p2 sp2 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p2 n2 n1 sp2 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n2 n2 n1 sn2 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -44,7 +44,7 @@ xbuffer2 p2 n2 vdd vss sg13g2_buf_1
 xc_n2 n2 vss cparasitic c=2f
 xc_p2 p2 vss cparasitic c=4f
 
-* stage 3
+* stage 3, sized as stage 0
 xstarve_p3 sp3 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p3 n3 n2 sp3 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n3 n3 n2 sn3 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -54,7 +54,7 @@ xbuffer3 p3 n3 vdd vss sg13g2_buf_1
 xc_n3 n3 vss cparasitic c=2f
 xc_p3 p3 vss cparasitic c=4f
 
-* stage 4
+* stage 4, sized as stage 0
 xstarve_p4 sp4 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p4 n4 n3 sp4 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n4 n4 n3 sn4 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -64,7 +64,7 @@ xbuffer4 p4 n4 vdd vss sg13g2_buf_1
 xc_n4 n4 vss cparasitic c=2f
 xc_p4 p4 vss cparasitic c=4f
 
-* stage 5
+* stage 5, sized as stage 0
 xstarve_p5 sp5 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p5 n5 n4 sp5 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n5 n5 n4 sn5 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -74,7 +74,7 @@ xbuffer5 p5 n5 vdd vss sg13g2_buf_1
 xc_n5 n5 vss cparasitic c=2f
 xc_p5 p5 vss cparasitic c=4f
 
-* stage 6
+* stage 6, sized as stage 0
 xstarve_p6 sp6 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p6 n6 n5 sp6 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n6 n6 n5 sn6 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -84,7 +84,7 @@ xbuffer6 p6 n6 vdd vss sg13g2_buf_1
 xc_n6 n6 vss cparasitic c=2f
 xc_p6 p6 vss cparasitic c=4f
 
-* stage 7
+* stage 7, sized as stage 0
 xstarve_p7 sp7 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p7 n7 n6 sp7 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n7 n7 n6 sn7 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -94,7 +94,7 @@ xbuffer7 p7 n7 vdd vss sg13g2_buf_1
 xc_n7 n7 vss cparasitic c=2f
 xc_p7 p7 vss cparasitic c=4f
 
-* stage 8
+* stage 8, sized as stage 0
 xstarve_p8 sp8 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p8 n8 n7 sp8 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n8 n8 n7 sn8 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -104,7 +104,7 @@ xbuffer8 p8 n8 vdd vss sg13g2_buf_1
 xc_n8 n8 vss cparasitic c=2f
 xc_p8 p8 vss cparasitic c=4f
 
-* stage 9
+* stage 9, sized as stage 0
 xstarve_p9 sp9 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p9 n9 n8 sp9 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n9 n9 n8 sn9 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -114,7 +114,7 @@ xbuffer9 p9 n9 vdd vss sg13g2_buf_1
 xc_n9 n9 vss cparasitic c=2f
 xc_p9 p9 vss cparasitic c=4f
 
-* stage 10
+* stage 10, sized as stage 0
 xstarve_p10 sp10 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p10 n10 n9 sp10 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n10 n10 n9 sn10 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -124,7 +124,7 @@ xbuffer10 p10 n10 vdd vss sg13g2_buf_1
 xc_n10 n10 vss cparasitic c=2f
 xc_p10 p10 vss cparasitic c=4f
 
-* stage 11
+* stage 11, sized as stage 0
 xstarve_p11 sp11 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p11 n11 n10 sp11 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n11 n11 n10 sn11 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -134,7 +134,7 @@ xbuffer11 p11 n11 vdd vss sg13g2_buf_1
 xc_n11 n11 vss cparasitic c=2f
 xc_p11 p11 vss cparasitic c=4f
 
-* stage 12
+* stage 12, sized as stage 0
 xstarve_p12 sp12 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p12 n12 n11 sp12 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n12 n12 n11 sn12 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -144,7 +144,7 @@ xbuffer12 p12 n12 vdd vss sg13g2_buf_1
 xc_n12 n12 vss cparasitic c=2f
 xc_p12 p12 vss cparasitic c=4f
 
-* stage 13
+* stage 13, sized as stage 0
 xstarve_p13 sp13 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p13 n13 n12 sp13 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n13 n13 n12 sn13 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -154,7 +154,7 @@ xbuffer13 p13 n13 vdd vss sg13g2_buf_1
 xc_n13 n13 vss cparasitic c=2f
 xc_p13 p13 vss cparasitic c=4f
 
-* stage 14
+* stage 14, sized as stage 0
 xstarve_p14 sp14 vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xswitch_p14 n14 n13 sp14 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xswitch_n14 n14 n13 sn14 vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -117,8 +117,9 @@ the design, and no limit of the specification was eased.
        With plain 120 kOhm elements the mean code at 0.6 V is 8.33, not 7.5.
      - serious
      - Elements are scaled to the measured duty (0.917 at typical) times 120 kOhm, and a fixed rppd element of
-       about 88 kOhm from vrefp to the summing node cancels the offset. The model's DC part takes the DAC's mean
-       current against the code from a deck of the real sampler, XORs and DAC into the integrator.
+       61.5 kOhm from vrefp to the summing node cancels the offset of the return to zero and of the edges. The
+       model's DC part takes the DAC's mean current against the code from a deck of the real sampler, XORs and DAC
+       into the integrator.
      - conversion_typical and agreement in dc_codes.
 
 The XOR drives its element directly and without return to zero by design. A return-to-zero DAC gated by the clock

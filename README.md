@@ -28,8 +28,8 @@ Rank 1 of the sampler samples the ring and rank 2 holds the previous sample. Ran
 rank 1 (a delay gate in rank 1's clock), so a stage that flips in two successive samples makes a full glitch at its
 XOR, and the charge lost at the edges is a linear function of the codes. Every XOR returns to zero for the skew in
 each sample, so an active element conducts for about 0.92 Ts. The elements are scaled by that duty (110 kΩ with the
-XOR) and a fixed rppd element of about 88 kΩ from vrefp to the summing node cancels the offset that the return to
-zero would otherwise give. Each element is four series rppd devices, so the simulation carries its distributed RC.
+XOR), and a fixed rppd element of 61.5 kΩ from vrefp to the summing node cancels the offset that the return to
+zero and the edges would otherwise give. Each element is four series rppd devices, so the simulation carries its distributed RC.
 
 The V-to-I has no differential pair. The integrator's output drives a 20 kΩ rppd into the regulated source of a
 common-gate NMOS, and a matched replica branch from vmid subtracts its current, so the tuning current is
