@@ -45,23 +45,28 @@ vmid.
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads), none yet from
-an extracted layout, and was made by `signoff sim signoff/noovar.toml BENCH` on the corner named. `signoff run` in CI
-makes the same figures at every corner and holds them to the specification's limits; its table lands in
+an extracted layout. The figures were made by `signoff run signoff/noovar.toml` in a CI run on a fresh clone, except
+the noise and phase-margin figures, which come from `signoff sim signoff/noovar.toml BENCH` on the same netlists.
+`signoff run` holds each figure to the specification's limit and writes its table to
 `build/signoff/noovar/spec/table.md`. What is not met yet stands in `signoff/pending`.
 
 | Row | Limit | Typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-DC_ROWS| VCO centre after trim (at 27 C) | ≤ 2 % | 0.054 % (code 12) | 0.389 % (code 22) | 0.915 % (code 7) | vco_trim, schematic |
-| trim range down / up (at 27 C) | ≥ 25 % each | 35.2 / 30.9 % | 34.7 / 29.8 % | 36.8 / 33.2 % | vco_trim, schematic |
-| VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 1.90 % | not run yet | not run yet | model bench, schematic |
+| mean code against 7.5 − 20/V (vin − 0.6 V), vin 0.40, 0.55, 0.68, 0.82 V | ≤ 0.5 LSB at typical, ≤ 1 LSB | 0.00 to 0.11 LSB | no figure, the DAC line deck ran past 30 min | 0.04 to 0.20 LSB | dc_codes, schematic |
+| mean code against the model's | ≤ 0.3 LSB | 0.05 to 0.19 LSB | no figure | 0.06 to 0.36 LSB, unmet | dc_codes, schematic |
+| analog power without the decimator | (4.5 mW with it) | 1.85 to 2.58 mW, sampler 0.66 to 1.00 mW | | 2.11 to 2.88 mW | dc_codes, schematic |
+| VCO centre after trim (at 27 C) | ≤ 2 % | 0.234 % (code 12) | 0.726 % (code 21) | 0.170 % (code 7) | vco_trim, schematic |
+| trim range down / up (at 27 C) | ≥ 25 % each | 35.2 / 30.9 % | 34.6 / 29.6 % | see table.md | vco_trim, schematic |
+| VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 2.12 % | no figure, the sweep stops at code 12.66 | no figure, a V-to-I device leaves saturation | model bench, schematic |
 | ring start-up from reset | ≤ 20 ns | 0.34 ns | 0.67 ns | 0.27 ns | vco_startup, schematic |
 | integrator loop phase margin | ≥ 55° | 65.5° | 63.2° (72.9° at 105 C) | 65.3° | ota_loop, schematic |
 | input-referred noise, 8 MHz band | ≤ 60 µV | 81.8 µV, unmet | 90.1 µV, unmet | 78.5 µV, unmet | noise, an estimate from .noise, schematic |
 | SNDR, SFDR | ≥ 62 dB, 72 dBc | the model of errors and noise is not built yet | | | |
 | power with the decimator | ≤ 4.5 mW | the decimator is not built yet | | | |
 
-The model bench at typical also gives Kvco = 687 MHz/V, a clock-to-DAC delay of 0.46 Ts, a duty of 0.912 for an
-active element, and charges of +0.98 fC a rise, −0.08 fC a fall and +1.65 fC a glitch against ideal steps.
+The model bench at typical also gives Kvco = 691 MHz/V, and, in a `signoff sim` run before the last change to the
+fixed element, a clock-to-DAC delay of 0.46 Ts, a duty of 0.912 for an active element, and charges of +0.98 fC a
+rise, −0.08 fC a fall and +1.65 fC a glitch against ideal steps.
 
 
 ## Running it
@@ -87,9 +92,9 @@ whole modulator on transistors at four inputs and three corners, take most of it
 
 | Bench | What it simulates | CPU a run |
 |---|---|---|
-| dc_codes | trim search, offset deck, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | CPU_DC |
-| model | trim search, tuning curve with flop loads, edge deck | 22 min |
-| vco_trim | trim search and codes 0, 16 and 31 | 5 to 10 min |
+| dc_codes | trim search, offset deck, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 26 to 28 min; at slow_cold the DAC line alone passes 30 min |
+| model | trim search, tuning curve with flop loads, edge deck | 20 min |
+| vco_trim | trim search and codes 0, 16 and 31 | 6 to 9 min |
 | vco_startup | ring from reset release | 2.5 min |
 | ota_loop | loop gain with the integrator's loads | 15 s |
 | noise | .noise from vin to the ring control current | 10 s |
