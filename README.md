@@ -45,8 +45,7 @@ vmid.
 ## Results
 
 Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads), none yet from
-an extracted layout. The figures were made by `signoff run signoff/noovar.toml` in a CI run on a fresh clone, except
-the noise and phase-margin figures, which come from `signoff sim signoff/noovar.toml BENCH` on the same netlists.
+an extracted layout. The figures were made by `signoff run signoff/noovar.toml` in a CI run on a fresh clone.
 `signoff run` holds each figure to the specification's limit and writes its table to
 `build/signoff/noovar/spec/table.md`. What is not met yet stands in `signoff/pending`.
 
@@ -56,11 +55,12 @@ the noise and phase-margin figures, which come from `signoff sim signoff/noovar.
 | mean code against the model's | ≤ 0.3 LSB | 0.05 to 0.19 LSB | no figure | 0.06 to 0.36 LSB, unmet | dc_codes, schematic |
 | analog power without the decimator | (4.5 mW with it) | 1.85 to 2.58 mW, sampler 0.66 to 1.00 mW | | 2.11 to 2.88 mW | dc_codes, schematic |
 | VCO centre after trim (at 27 C) | ≤ 2 % | 0.234 % (code 12) | 0.726 % (code 21) | 0.170 % (code 7) | vco_trim, schematic |
-| trim range down / up (at 27 C) | ≥ 25 % each | 35.2 / 30.9 % | 34.6 / 29.6 % | see table.md | vco_trim, schematic |
+| trim range down / up (at 27 C) | ≥ 25 % each | 35.2 / 30.9 % | 34.6 / 29.6 % | 36.8 / 33.2 % | vco_trim, schematic |
+| VCO centre after trim, five mismatch samples | ≤ 2 % | 0.39 to 0.71 % | | | vco_trim, schematic |
 | VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 2.12 % | no figure, the sweep stops at code 12.66 | no figure, a V-to-I device leaves saturation | model bench, schematic |
-| ring start-up from reset | ≤ 20 ns | 0.34 ns | 0.67 ns | 0.27 ns | vco_startup, schematic |
-| integrator loop phase margin | ≥ 55° | 65.5° | 63.2° (72.9° at 105 C) | 65.3° | ota_loop, schematic |
-| input-referred noise, 8 MHz band | ≤ 60 µV | 81.8 µV, unmet | 90.1 µV, unmet | 78.5 µV, unmet | noise, an estimate from .noise, schematic |
+| ring start-up from reset | ≤ 20 ns | 0.36 ns | 0.97 ns | 6.67 ns | vco_startup, schematic |
+| integrator loop phase margin | ≥ 55° | 65.8° | no figure, the operating point fails (73.1° at 105 C) | 65.6° | ota_loop, schematic |
+| input-referred noise, 8 MHz band | ≤ 60 µV | 82.1 µV, unmet | 90.3 µV, unmet | 78.9 µV, unmet | noise, an estimate from .noise, schematic |
 | SNDR, SFDR | ≥ 62 dB, 72 dBc | the model of errors and noise is not built yet | | | |
 | power with the decimator | ≤ 4.5 mW | the decimator is not built yet | | | |
 
