@@ -87,7 +87,7 @@ make typical                                                             # whole
 
 Every bench prints its CPU time as cpu_s. The figures below are single runs of `signoff sim` at typical on this
 machine (8 cores, one ngspice thread a run). The whole of CI runs `signoff run` on every corner and mismatch sample
-and takes about 90 minutes, against the 30 minutes that the specification aims at. The agreement rows, which run the
+and took 100 minutes on this machine, against the 30 minutes that the specification aims at. The agreement rows, which run the
 whole modulator on transistors at four inputs and three corners, take most of it.
 
 | Bench | What it simulates | CPU a run |
