@@ -63,10 +63,10 @@ xtrim_mirror2 leg2 output vdd vdd sg13_lv_pmos w=1.2u l=0.26u ng=4 ad=0.408p as=
 xtrim_mirror3 leg3 output vdd vdd sg13_lv_pmos w=2.4u l=0.26u ng=8 ad=0.816p as=0.816p pd=10.2u ps=10.2u  $ 8 units
 xtrim_mirror4 leg4 output vdd vdd sg13_lv_pmos w=4.8u l=0.26u ng=16 ad=1.63p as=1.63p pd=20.5u ps=20.5u  $ 16 units
 xtrim_switch0 ictl enable0 leg0 vdd sg13_lv_pmos w=0.2u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u  $ 0.2 um a unit, as the base switch
-xtrim_switch1 ictl enable1 leg1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=2 ad=0.136p as=0.136p pd=2.16u ps=2.16u
-xtrim_switch2 ictl enable2 leg2 vdd sg13_lv_pmos w=0.8u l=0.13u ng=4 ad=0.272p as=0.272p pd=4.32u ps=4.32u
-xtrim_switch3 ictl enable3 leg3 vdd sg13_lv_pmos w=1.6u l=0.13u ng=8 ad=0.544p as=0.544p pd=8.64u ps=8.64u
-xtrim_switch4 ictl enable4 leg4 vdd sg13_lv_pmos w=3.2u l=0.13u ng=16 ad=1.09p as=1.09p pd=17.3u ps=17.3u
+xtrim_switch1 ictl enable1 leg1 vdd sg13_lv_pmos w=0.4u l=0.13u ng=2 ad=0.136p as=0.136p pd=2.16u ps=2.16u  $ 2 units, in step with its leg
+xtrim_switch2 ictl enable2 leg2 vdd sg13_lv_pmos w=0.8u l=0.13u ng=4 ad=0.272p as=0.272p pd=4.32u ps=4.32u  $ 4 units, in step with its leg
+xtrim_switch3 ictl enable3 leg3 vdd sg13_lv_pmos w=1.6u l=0.13u ng=8 ad=0.544p as=0.544p pd=8.64u ps=8.64u  $ 8 units, in step with its leg
+xtrim_switch4 ictl enable4 leg4 vdd sg13_lv_pmos w=3.2u l=0.13u ng=16 ad=1.09p as=1.09p pd=17.3u ps=17.3u  $ 16 units, in step with its leg
 
 * trim decode
 xinvert0 enable0 trim0 vdd vss sg13g2_inv_1
