@@ -59,15 +59,21 @@ vtest test_open 0 0
 xswitches sum vint run test_open vdd 0 noovar_switches
 
 * v-to-i at the mid trim code into the ring
-* the ring is left out of reset, since its reset state gives no operating point, and its control pin sees only gates
+* The ring is held in reset with nodesets at its reset levels. A free ring has only its metastable point, on which
+* the operating point failed at slow_cold; its control pin sees the same gates either way.
 vtrim trim_high 0 {vdd}
+vring_reset ring_reset 0 0
 xvi vint vmid test_open 0 0 0 0 trim_high ictl ivi_load vdd 0 noovar_vi
-xvco ictl trim_high p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 vdd 0 noovar_vco
+xvco ictl ring_reset p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 vdd 0 noovar_vco
+.nodeset v(xvco.n0)=0 v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)=0 v(xvco.n5)={vdd} v(xvco.n6)=0
++ v(xvco.n7)={vdd} v(xvco.n8)=0 v(xvco.n9)={vdd} v(xvco.n10)=0 v(xvco.n11)={vdd} v(xvco.n12)=0 v(xvco.n13)={vdd} v(xvco.n14)=0
 xwictl ictl 0 cparasitic c=8f
 
 .control
 set num_threads=1
 set noaskquit
+* a transient operating point is no operating point for an ac run, so keep its fallback short; the post script refuses it
+optran 1 1 1 10p 1n 0
 op
 
 * ota, bias and v-to-i operating points

@@ -21,3 +21,26 @@ def test_missing_line_fails():
 def test_garbled_number_fails():
     with pytest.raises(ValueError):
         cpu_time.analysis_seconds("Total analysis time (seconds) = fast\n")
+
+
+def test_transient_operating_point_is_seen():
+    text = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert cpu_time.operating_point_fallback(text)
+
+
+def test_direct_operating_point_passes():
+    assert not cpu_time.operating_point_fallback("Note: Starting dynamic gmin stepping\nTotal analysis time (seconds) = 2\n")
+
+
+def test_fallback_run_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("Note: Transient op started\nTotal analysis time (seconds) = 2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cpu_time.main() == 1
+    assert "cpu_s" not in capsys.readouterr().out
+
+
+def test_clean_run_prints_cpu(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 2.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cpu_time.main() == 0
+    assert "cpu_s = 2.50" in capsys.readouterr().out
