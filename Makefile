@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG = signoff/noovar.toml
 
-.PHONY: all tables test typical signoff fullscale clean
+.PHONY: all tables test typical signoff fullscale layout clean
 
 all: tables test
 
@@ -16,6 +17,10 @@ build/tables/ring_delay.txt: scripts/tables_ring.py cells/noovar_vco.spice
 
 build/tables/sampler_delay.txt: scripts/tables_sampler.py
 	$(PYTHON) scripts/tables_sampler.py
+
+# the ring vco's layout, drawn with the kit's python, which has the klayout module for the pcells
+layout:
+	$(PYTHON_EXE) layout/noovar_vco.py
 
 test:
 	$(PYTHON) -m pytest -q tests
