@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/noovar.toml
 
-.PHONY: all tables test typical signoff fullscale layout clean
+.PHONY: all tables test typical signoff fullscale crossings layout clean
 
 all: tables test
 
@@ -35,6 +35,13 @@ signoff:
 # full-scale inputs at slow_cold, outside ci; results go to doc/runs/
 fullscale:
 	signoff sim $(CONFIG) dc_codes --corner slow_cold --at vin=0.35,0.85 | tee doc/runs/fullscale_slow_cold.txt
+
+# every bench at the crossed corners of benches/crossings.toml, outside ci; the table goes to doc/runs/
+# make crossings BENCHES="ota_loop noise" runs some benches only
+WORKERS ?= 2
+BENCHES ?=
+crossings:
+	$(PYTHON) benches/crossings.py --workers $(WORKERS) $(BENCHES)
 
 clean:
 	rm -rf build
