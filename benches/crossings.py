@@ -130,7 +130,8 @@ def run_one(bench, crossing, minutes, extra):
     out = Path(BUILD) / bench / crossing
     log = out.parent / f"{crossing}.log"
     out.parent.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--out", str(out), "-j", "1", *extra]
+    # mismatch rows stay at the locked corners
+    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--out", str(out), "-j", "1", "--samples", "0", *extra]
     start = time.monotonic()
     with open(log, "w") as stream:
         process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, start_new_session=True)
@@ -160,12 +161,12 @@ def commit():
     return (head or "unknown") + (" with uncommitted changes" if changes else "")
 
 
-def table(results, rows, times, corners, benches, workers, wall):
+def table(results, rows, times, corners, benches, workers, wall, revision):
     lines = [
         "Crossed corners (make crossings)",
         "",
-        f"Commit {commit()}, {workers} workers, benches {' '.join(benches)}.",
-        f"Each run is: signoff sim {CONFIG} BENCH --corner CROSSING --out {BUILD}/BENCH/CROSSING -j 1"
+        f"Commit {revision}, {workers} workers, benches {' '.join(benches)}.",
+        f"Each run is: signoff sim {CONFIG} BENCH --corner CROSSING --out {BUILD}/BENCH/CROSSING -j 1 --samples 0"
         + "".join(f" ({bench}: {' '.join(extra)})" for bench, extra in CONDITIONS.items() if bench in benches) + ".",
         "Every figure is from the schematic, except the ring VCO where a line says extracted VCO.",
         "A row that fixes its own condition (such as a temperature) adds a run there, named in the conditions column.",
@@ -208,7 +209,8 @@ def main(argv=None):
     jobs = [(bench, corner["name"]) for bench in benches for corner in corners]
 
     # signoff limits each ngspice run to the bench's minutes, and a bench may hold several runs
-    start = time.monotonic()
+    # the commit is taken before the runs, since one may be made while they last
+    revision, start = commit(), time.monotonic()
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         futures = [pool.submit(run_one, bench, crossing, 3 * settings[bench].get("minutes", 30) + 10,
                                CONDITIONS.get(bench, [])) for bench, crossing in jobs]
@@ -225,7 +227,7 @@ def main(argv=None):
     times = [(bench, crossing, outcome[2], outcome[3]) for (bench, crossing), outcome in zip(jobs, outcomes)]
     output = ROOT / args.output
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(table(results, rows, times, corners, benches, args.workers, wall))
+    output.write_text(table(results, rows, times, corners, benches, args.workers, wall, revision))
     print(f"{sum(1 for one in results if one.fault)} of {len(results)} results failed; table in {args.output}")
     return 0
 

@@ -73,7 +73,7 @@ def test_failed_run_is_written_as_failed():
     failed = crossings.Result("noise", "fast_cold", "fast_cold", fault="ngspice: singular matrix")
     passed = crossings.Result("noise", "slow_hot", "slow_hot", figures=[("input_noise_uvrms", "91.2")], netlist="extracted VCO")
     for order in ([failed, passed], [passed, failed]):
-        text = crossings.table(order, [], [("noise", "fast_cold", 9.0, 9.5)], [], ["noise"], 2, 10.0)
+        text = crossings.table(order, [], [("noise", "fast_cold", 9.0, 9.5)], [], ["noise"], 2, 10.0, "abc1234")
         lines = [line for line in text.splitlines() if line.startswith("noise ")]
         assert any("fast_cold" in line and "FAILED: ngspice: singular matrix" in line for line in lines)
         assert any("slow_hot" in line and "extracted VCO" in line and line.endswith("91.2") for line in lines)
