@@ -125,3 +125,71 @@ the design, and no limit of the specification was eased.
 The XOR drives its element directly and without return to zero by design. A return-to-zero DAC gated by the clock
 was also proposed for R1 and was set aside, since the rank skew makes the edge error linear without a second gate in
 each element.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit changed the plan in four places: the V-to-I (a replica branch from vmid, the test switch at
+the common-gate sources and a clamp sink), the DAC (elements scaled by the duty and a fixed element from vrefp), a
+separate sampler supply pin vddd, and two flops that hold the integrator in reset until the second clock edge after
+rst_n rises. It was reviewed from the specification, the plan, the netlists, a clean CI run and a behavioural loop
+model, with whole-loop runs at corners that CI does not run. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The trimmed ring tops out at code 12.66 at slow_cold, short of the 13 that the nonlinearity row spans and of
+       the 12.8 that vin = 0.35 V asks for with the measured duty. The clamp is a fixed 2.33 times the centre
+       current, near 280 MHz at typical and 290 MHz at fast_hot, where a sample holds more than 15 transitions and
+       the XORs read 13.2 and 12.6, so an overshoot can hold the loop at the clamp.
+     - serious
+     - The ring must reach code 14.5 at every corner after trim, and no input in range, full-scale step or release
+       phase may latch the loop at the clamp's fold.
+     - The model bench's tuning sweep over codes 0.5 to 14.5 and the clamp frequency in the V-to-I step deck at
+       every corner. The release-phase and full-scale-step sweep is pending.
+   * - T2
+     - The trim diode's node and ictl carry the tuning current itself, so their pole falls from about 300 MHz at
+       mid-code to 70 MHz near code 1, and the tuning current reaches zero near vint = 0.45 V. The loop delay is
+       then 0.8 to 1.2 Ts, the transistor loop rings with a pole radius near 0.95 at typical and holds a limit cycle
+       between codes 0 and 15 at fast_hot, while the mean-code rows still pass.
+     - serious
+     - The V-to-I's speed must not follow the code, and Cint and Rz are sized for the worst total delay.
+     - loop_stability (dc_codes.code_span at every corner and input); dc_codes prints the samples to settle after
+       reset and the pole radius fitted to vint; the V-to-I step deck at codes 1, 2.5, 7.5 and 14.
+   * - T3
+     - The noise row reads 82 uV at typical against 60 uV, with the integrator side at about 48 uV, because every
+       current source between vint and the ring adds about as much as the tuning resistor.
+     - serious
+     - Fewer current sources in the signal path, each carrying no more current than the tuning needs.
+     - noise at every corner; the deck prints its five largest contributors.
+   * - T4
+     - Two clean CI runs took 100 and 117 minutes of CI's 120 with half of the specification built.
+     - serious
+     - A CPU budget for every bench and the whole CI within 300 CPU minutes, every measured record kept whole.
+     - The README's CPU table from the closing CI run; .ci/run prints its CPU and wall time.
+   * - T5
+     - A whole-loop run at slow, 1.14 V, 105 C stopped with 'Timestep too small' under reltol 1e-3.
+     - serious
+     - Each block's shortest bench and the whole loop at one input run at the crossings, outside CI.
+     - ``make crossings``, recorded under doc/runs.
+   * - T6
+     - In reset the switch between the summing node and vint carries the DAC's all-low current, so vint sits 0.16 V
+       above vcm at typical and every release starts about seven codes high.
+     - serious
+     - A park branch from vdd supplies the all-low element current in reset and the reset switch is wider. What is
+       left is the input current through a switch that is nearly off at mid-rail at 1.14 V and -40 C.
+     - The reset_level deck at every corner and crossing; dc_codes prints vint at release.
+   * - T7
+     - A transistor sine at typical (-3 dBFS, 2.93 MHz, 512-sample coherent record) gave about 42 dB of in-band
+       SNDR, almost all of it a second harmonic, where an ideal-element loop with the same a, b and delay gives
+       71 dB. No DC row sees it.
+     - serious
+     - The cause is to be found with the shortest separating runs and mended in the circuit.
+     - The make target ``sine``, recorded under doc/runs, and later the model of errors and noise.
