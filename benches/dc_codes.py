@@ -13,6 +13,8 @@ from noovar import blocks, codes, spice, trim  # noqa: E402
 
 TS = 2e-9
 FIRST_EDGE = 0.5e-9
+# rst_n rises once today's V-to-I bias has settled after the supply ramp, 0.1 ns after a clock edge. Move it with the
+# cell, never below what its bias needs.
 RELEASE = 20.6e-9
 DISCARDED, SETTLING, MEASURED = 2, 6, 64
 
@@ -33,6 +35,8 @@ vresetpulse resetpulse 0 pulse(0 {vdd} {RELEASE - 60e-12} 50p 50p 1 2)
 xresetbuffer rst_n resetpulse clocksupply 0 sg13g2_buf_1
 .save {saved} v(xdut.vint) v(xdut.sum) v(vin) v(clk) i(vsupply) i(vsupplyd) i(vreference) i(vreferencen) i(vcommon) i(vmiddle) v(ibias)
 .tran 20p {end:.4g} uic
+* klu gives the same vint as the default solver in less time
+.option klu
 .control
 * a looser reltol moved the dac line by 0.01 of a step and runs three times faster
 option reltol=1e-3 method=gear
@@ -99,6 +103,7 @@ def main():
 
     print("codes: " + " ".join(str(int(code)) for code in samples))
     print(f"mean_code = {mean:.4f}")
+    print(f"code_span = {int(np.max(measured) - np.min(measured))}")
     print(f"model_code = {model_code:.4f}")
     print(f"nominal_code = {dc.nominal_code(vin):.4f}")
     print(f"model_error_lsb = {abs(mean - model_code):.4f}")

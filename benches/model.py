@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from noovar import edges, spice, trim, tuning  # noqa: E402
+from noovar import blocks, edges, spice, trim, tuning  # noqa: E402
 
 
 def main():
@@ -36,6 +36,16 @@ def main():
     print(f"charge_rise_fc = {edge['charge_rise_c'] * 1e15:.4f}")
     print(f"charge_fall_fc = {edge['charge_fall_c'] * 1e15:.4f}")
     print(f"charge_glitch_fc = {edge['charge_glitch_c'] * 1e15:.4f}")
+
+    # block spreads that a mismatch sample adds
+    if os.environ.get("SIGNOFF_SEED"):
+        vrefp, vcm = float(os.environ.get("SIGNOFF_VREFP", 1.2)), float(os.environ.get("SIGNOFF_VCM", 0.6))
+        elements = blocks.element_spread(prefix, folder / "elements", corner["vdd"], vrefp, vcm)
+        point = blocks.summing_point(prefix, folder / "offset", vcm, corner["vdd"], vrefp, vcm)
+        cpu += elements["cpu_s"] + point["cpu_s"]
+        print(f"element_spread_pct = {elements['element_spread'] * 100:.4f}")
+        print(f"ota_offset_mv = {(point['vsum_v'] - vcm) * 1e3:.4f}")
+        print(f"stage_spread_pct = {curve['stage_spread'] * 100:.4f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

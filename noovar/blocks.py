@@ -12,7 +12,6 @@ TOP = ROOT / "cells" / "noovar.spice"
 
 
 RAMP = 1e-9
-SETTLED = 20e-9
 
 
 def ramp(level):
@@ -38,25 +37,56 @@ def sources(vdd, vrefp, vcm, vin, trim=16, driven=False, test_open=True):
     return "\n".join(lines) + "\n"
 
 
-def dc_parameters(prefix, folder, vin, vdd, vrefp, vcm):
-    """Summing-node voltage and input current at this corner, with the integrator held in reset."""
+def summing_point(prefix, folder, vin, vdd, vrefp, vcm):
+    """Summing-node voltage and input current with the integrator held in reset, from an operating point."""
     folder = Path(folder)
 
-    # integrator held in reset, so the OTA alone sets the summing node. The operating point of the whole
-    # modulator often fails with the V-to-I, so the run starts from a supply ramp and waits for the bias to settle.
+    # integrator held in reset, so the OTA alone sets the summing node. Only the integrator, the bias and the DAC with
+    # its xors take part. In test mode the V-to-I's tuning resistor carries no current from vint, so it is left out,
+    # and an operating point replaces the transient from a supply ramp that the whole modulator needs.
+    xors = "\n".join(f"xxor{k} x{k} vrefn vrefn vrefp vrefn sg13g2_xor2_1" for k in range(15))
+    elements = " ".join(f"x{k}" for k in range(15))
     deck = f"""* offset and input current
 {prefix}
-.include {TOP}
-{sources(vdd, vrefp, vcm, vin)}
-.tran 20p {SETTLED + 10e-9:.3g} uic
-.meas tran vsum avg v(xdut.sum) from={SETTLED:.3g} to={SETTLED + 10e-9:.3g}
-.meas tran vpin avg v(vin) from={SETTLED:.3g} to={SETTLED + 10e-9:.3g}
-.meas tran vsrc avg v(source) from={SETTLED:.3g} to={SETTLED + 10e-9:.3g}
+vsupply vdd 0 {vdd}
+vreference vrefp 0 {vrefp}
+vreferencen vrefn 0 0
+vcommon vcm 0 {vcm}
+ibiasing ibias 0 20u
+vsource source 0 {vin}
+rsource source vin 1k
+vtest test_open 0 {vdd}
+vrun run 0 0
+xbias ibias iota ivi vdd 0 noovar_bias
+rivi ivi 0 10k
+xrc vin sum vint 0 noovar_rc
+xota sum vcm vint iota vdd 0 noovar_ota
+xswitches sum vint run test_open vdd 0 noovar_switches
+{xors}
+xdac {elements} sum vrefp 0 noovar_dac
+.op
+.control
+run
+let vsum = v(sum)
+let vpin = v(vin)
+let vsrc = v(source)
+print vsum vpin vsrc
+.endc
 """
     log, cpu_top = spice.run(deck, folder, "offset")
+    if "transient op" in log.lower():
+        raise spice.SimulationError(f"the offset deck found no operating point; see {folder}/offset.log")
     found = spice.values(log)
-    vsum = found["vsum"]
-    input_current = (found["vsrc"] - found["vpin"]) / 1e3
+    if not {"vsum", "vpin", "vsrc"} <= set(found):
+        raise spice.SimulationError(f"the offset deck printed no summing voltage; see {folder}/offset.log")
+    return {"vsum_v": found["vsum"], "input_current_a": (found["vsrc"] - found["vpin"]) / 1e3, "cpu_s": cpu_top}
+
+
+def dc_parameters(prefix, folder, vin, vdd, vrefp, vcm):
+    """Summing-node voltage, input current and the DAC's conductance at this corner."""
+    folder = Path(folder)
+    point = summing_point(prefix, folder, vin, vdd, vrefp, vcm)
+    vsum, input_current, cpu_top = point["vsum_v"], point["input_current_a"], point["cpu_s"]
 
     # dac conductance seen from the summing node, elements driven by real xors held low
     step = 0.01
@@ -90,6 +120,48 @@ print current_low current_high
 
     return {"vsum_v": vsum, "offset_v": vsum - vcm, "input_current_a": input_current, "dac_conductance_s": conductance,
             "cpu_s": cpu_top + cpu_dac}
+
+
+def element_spread(prefix, folder, vdd, vrefp, vcm):
+    """Sigma over mean of the 15 element currents, each xor high on its own supply source and the sum held at vcm."""
+    folder = Path(folder)
+    xors = "\n".join(f"vreference{k} vrefp{k} vrefp 0\nxxor{k} x{k} vrefp vrefn vrefp{k} vrefn sg13g2_xor2_1"
+                     for k in range(15))
+    elements = " ".join(f"x{k}" for k in range(15))
+    currents = "\n".join(f"let element{k} = -i(vreference{k})" for k in range(15))
+    names = " ".join(f"element{k}" for k in range(15))
+    deck = f"""* dac element spread
+{prefix}
+vsupply vdd 0 {vdd}
+vreference vrefp 0 {vrefp}
+vreferencen vrefn 0 0
+vsum sum 0 {vcm}
+{xors}
+xdac {elements} sum vrefp 0 noovar_dac
+.op
+.control
+run
+{currents}
+print {names}
+.endc
+"""
+    log, cpu = spice.run(deck, folder, "elements")
+    found = spice.values(log)
+    values = [found.get(f"element{k}") for k in range(15)]
+    if any(value is None for value in values):
+        raise spice.SimulationError(f"the element deck printed fewer than 15 currents; see {folder}/elements.log")
+    return {"element_spread": spread(values), "cpu_s": cpu}
+
+
+def spread(values):
+    """Sigma over mean of a set of values of one sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise spice.SimulationError("a spread needs two or more finite values")
+    mean = float(np.mean(values))
+    if not mean > 0 or not np.all(values > 0):
+        raise spice.SimulationError("a spread needs values of one sign")
+    return float(np.std(values, ddof=1) / mean)
 
 
 # two stretches of the code sequence that an ideal loop gives at a low and a high mean code, as the ring's arcs.
@@ -168,7 +240,8 @@ def dac_line(prefix, folder, vdd, vsum, conductance):
         level = 0.6 + (7.5 - mean) / 20
         begin = edges.FIRST_SAMPLE + (RESET_SAMPLES + index * LINE_SAMPLES) * edges.TS - edges.TS
         points += [(begin, points[-1][1]), (begin + 0.1e-9, level)]
-    # a looser reltol moved the mean current by 0.01 of a step and runs three times faster
+    # A looser reltol moved the mean current by 0.01 of a step and runs three times faster. Steps of up to 40 or
+    # 60 ps moved the step by 0.5 %, about 0.05 LSB at the ends of the range, so the 20 ps limit stays.
     deck = edges.deck(prefix, flips, vdd, input_source=edges.pwl(points), reltol="1e-3", step=20e-12)
     log, cpu = spice.run(deck, folder, "edges")
     if "transient op" in log.lower():

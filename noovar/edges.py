@@ -176,6 +176,8 @@ xrc vin sum vint 0 noovar_rc
 xswitches sum vint run test_open vdd 0 noovar_switches
 rivi ivi 0 10k
 
+* klu gives the same waveforms as the default solver in less time
+.option klu
 .control
 set num_threads=1
 option reltol={reltol} method=gear

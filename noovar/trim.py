@@ -12,11 +12,20 @@ BASE_UNITS = 30
 MID_TRIM = 16
 CODES = range(32)
 MOST_RUNS = 6
-RELEASE_NS = 16
-RUN_NS = RELEASE_NS + 24
-SETTLE_NS = RELEASE_NS + 2
+# a code whose mean code lies this close to the target, in steps of one code, needs no neighbour to confirm it
+SURE_STEPS = 0.25
 LEAST_PHASES = 5
 TEMPERATURE = 27
+
+# One transient serves every code. The bias settles once, the ring is released, and each code runs on from the last.
+# The release waits for today's V-to-I bias after the supply ramp. Change it with the cell, never below what it needs.
+RELEASE_NS = 16
+START_NS = 12
+STEP_SETTLE_NS = 3
+WINDOW_NS = 22
+TIME_STEP = "5p"
+LARGEST_STEP = "100p"
+LONGEST_NS = 4000
 
 
 class TrimError(RuntimeError):
@@ -33,6 +42,14 @@ def select(mean_codes, target=TARGET_CODE):
     return min(sorted(mean_codes), key=lambda code: abs(mean_codes[code] - target))
 
 
+def settled(mean_codes, target=TARGET_CODE):
+    """True when the nearest code lies within SURE_STEPS of a step from target, the step taken from (30 + trim)."""
+    nearest = select(mean_codes, target)
+    value = mean_codes[nearest]
+    step = value / (BASE_UNITS + nearest)
+    return step > 0 and abs(value - target) <= SURE_STEPS * step
+
+
 def next_code(mean_codes, target=TARGET_CODE):
     """The next code to measure, or None once the nearest code is bracketed."""
     if not mean_codes:
@@ -40,6 +57,8 @@ def next_code(mean_codes, target=TARGET_CODE):
     below = [c for c, m in mean_codes.items() if m <= target]
     above = [c for c, m in mean_codes.items() if m >= target]
     if below and above and min(above) - max(below) <= 1:
+        return None
+    if settled(mean_codes, target):
         return None
     if len(mean_codes) == 1:
         (code, value), = mean_codes.items()
@@ -64,10 +83,12 @@ def deck(prefix, vdd, temperature=TEMPERATURE, trim_code=0, vtune=0.6, test_open
     flops = "\n".join(f"xflop{k} q{k} clock p{k} vdd vdd 0 sg13g2_dfrbpq_1" for k in range(15))
     levels = "\n".join(f".param trim_level{k} = {vdd * ((trim_code >> k) & 1)}" for k in range(5))
     sources = "\n".join(f"vtrim{k} trim{k} 0 dc {{trim_level{k}}}" for k in range(5))
+    saved = " ".join(f"v(p{k})" for k in range(15))
     return f"""* ring vco trim search
 {prefix}
 {f".temp {temperature}" if temperature is not None else ""}
 .option method=gear reltol=1e-4 itl1=400
+.save {saved}
 vsupply vdd 0 pwl(0 0 1n {vdd})
 .param vtune_level = {vtune}
 .param test_level = {vdd if test_open else 0}
@@ -90,7 +111,7 @@ xvco ictl rst_n {phases} vdd 0 noovar_vco
 
 
 class Simulator:
-    """One ngspice process in pipe mode, fed one trim code at a time."""
+    """One ngspice process in pipe mode and one transient, which stops after each setting and runs on from there."""
 
     def __init__(self, text, folder, vdd, temperature=TEMPERATURE, name="trim"):
         self.folder = Path(folder).resolve()
@@ -98,6 +119,8 @@ class Simulator:
         self.vdd = vdd
         self.temperature = temperature
         self.count = 0
+        self.now_ns = None
+        self.window_start_ns = None
         path = self.folder / f"{name}.sp"
         path.write_text(text + ".end\n")
         environment = dict(os.environ, SPICE_USERINIT_DIR=spice._userinit(self.folder), OMP_NUM_THREADS="1")
@@ -125,22 +148,48 @@ class Simulator:
             raise TrimError(f"ngspice failed in {self.folder}: {found.group(0).strip()}")
         return text
 
-    def period(self, levels, name, run_ns, settle_ns=SETTLE_NS):
-        """Ring period with the deck's parameters set to levels, from a run of run_ns."""
+    def run_to(self, stop_ns, name):
+        """Run the transient on to stop_ns and write the phases to name."""
         vectors = " ".join(f"v(p{k})" for k in range(15))
-        alters = "\n".join(f"alterparam {key} = {value}" for key, value in levels.items())
-        # the runs start from a supply ramp, since the operating point of the V-to-I with the flops often fails
-        text = self.command(f"{alters}\nreset\ntran 5p {run_ns:.4g}n 0 20p uic\nwrdata {name} {vectors}")
-        temperatures = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", text)
-        if not temperatures:
-            raise TrimError(f"{name}: no transient ran")
-        if self.temperature is not None and any(abs(float(t) - self.temperature) > 1e-6 for t in temperatures):
-            raise TrimError(f"{name} did not run at {self.temperature} C: {temperatures}")
-        return phase_period(self.folder / name, self.vdd / 2, settle_ns)
+        if self.now_ns is None:
+            # the run starts from a supply ramp, since the operating point of the V-to-I with the flops often fails
+            run = f"tran {TIME_STEP} {LONGEST_NS}n 0 {LARGEST_STEP} uic"
+        else:
+            run = "resume"
+        if stop_ns >= LONGEST_NS:
+            raise TrimError(f"{name}: the transient would pass {LONGEST_NS} ns")
+        text = self.command(f"delete all\nstop when time = {stop_ns:.6g}n\n{run}\nwrdata {name} {vectors}")
+        if "condition met" not in text:
+            raise TrimError(f"{name}: the transient did not reach {stop_ns:.6g} ns")
+        if self.now_ns is None:
+            temperatures = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", text)
+            if not temperatures:
+                raise TrimError(f"{name}: no transient ran")
+            if self.temperature is not None and any(abs(float(t) - self.temperature) > 1e-6 for t in temperatures):
+                raise TrimError(f"{name} did not run at {self.temperature} C: {temperatures}")
+        self.now_ns = stop_ns
+
+    def period(self, sources, name, window_ns=WINDOW_NS, longer_ns=(), settle_ns=STEP_SETTLE_NS):
+        """Ring period over a window that opens settle_ns after the named sources are set. longer_ns lists longer
+        windows to run on to while no phase holds a whole period."""
+        if self.now_ns is None:
+            begin = RELEASE_NS + START_NS
+        else:
+            begin = self.now_ns + settle_ns
+        self.command("\n".join(f"alter {source} dc = {level}" for source, level in sources.items()))
+        self.window_start_ns = begin
+        windows = (window_ns, *longer_ns)
+        for index, window in enumerate(windows):
+            self.run_to(begin + window, name)
+            try:
+                return phase_period(self.folder / name, self.vdd / 2, begin)
+            except TrimError:
+                if index == len(windows) - 1:
+                    raise
 
     def frequency(self, code):
-        levels = {f"trim_level{k}": self.vdd * ((code >> k) & 1) for k in range(5)}
-        return 1 / self.period(levels, f"code_{code}.txt", RUN_NS)
+        levels = {f"vtrim{k}": self.vdd * ((code >> k) & 1) for k in range(5)}
+        return 1 / self.period(levels, f"code_{code}.txt")
 
     def close(self):
         try:
@@ -152,8 +201,8 @@ class Simulator:
         self.log.close()
 
 
-def phase_period(path, threshold, settle_ns=SETTLE_NS):
-    """Mean ring period over all 15 phases, rising crossings after the start-up."""
+def phase_period(path, threshold, settle_ns):
+    """Mean ring period over all 15 phases, rising crossings after settle_ns."""
     columns = measure.read_columns(path, 16)
     times = columns[0]
     periods = []

@@ -11,6 +11,8 @@ TARGET_CODES = [7.5, 10.5, 4.5, 13.0, 2.0, 14.5, 0.5]
 FIRST_VTUNES = [0.60, 0.68]
 LEAST_VTUNE, MOST_VTUNE = 0.30, 0.95
 SATURATION_MARGIN = 0.05
+# a step from code 2 to 14 read 0.4 % low 4 ns after the step and settled within 0.05 % by 10 ns
+SETTLE_NS = 10
 VI_DEVICES = {"xbias": "nmos", "xsink": "nmos", "xreplica_sink": "nmos", "xclamp": "nmos", "xclamp_cascode": "nmos",
               "xbooster": "nmos", "xreplica_booster": "nmos", "xcommon_gate": "nmos", "xreplica_common_gate": "nmos",
               "xbooster_load": "pmos", "xreplica_booster_load": "pmos", "xreplica_diode": "pmos", "xreplica_mirror": "pmos",
@@ -77,23 +79,22 @@ def tuning_curve(prefix, folder, trim_code, vdd=None):
     begun = os.times()
     simulator = trim.Simulator(trim.deck(prefix, vdd, temperature=None, trim_code=trim_code, test_open=False), folder, vdd,
                            temperature=None, name="tuning")
-    points, operating, saturated = [], {}, True
+    points, operating, saturated, windows = [], {}, True, []
     try:
         def measure_at(vtune, code_guess):
             nonlocal saturated
             guess_ns = 60 / max(code_guess, 0.3)
-            for length in (trim.SETTLE_NS + 1.5 * guess_ns, trim.SETTLE_NS + 3.5 * guess_ns):
-                try:
-                    period = simulator.period({"vtune_level": f"{vtune:.5f}"}, f"vtune_{vtune:.4f}.txt", length)
-                    break
-                except trim.TrimError:
-                    continue
-            else:
-                raise TuningError(f"no whole ring period at vtune = {vtune:.4f} V")
+            try:
+                period = simulator.period({"vtune_source": f"{vtune:.5f}"}, f"vtune_{vtune:.4f}.txt",
+                                          window_ns=1.5 * guess_ns, longer_ns=(3.5 * guess_ns,),
+                                          settle_ns=SETTLE_NS)
+            except trim.TrimError as error:
+                raise TuningError(f"no whole ring period at vtune = {vtune:.4f} V") from error
             found, ok = operating_point(simulator)
             operating[round(vtune, 4)] = found
             saturated = saturated and ok
             points.append((vtune, 30 * measure.SAMPLE_PERIOD / period))
+            windows.append((simulator.folder / f"vtune_{vtune:.4f}.txt", simulator.window_start_ns))
 
         measure_at(FIRST_VTUNES[0], 7.5)
         measure_at(FIRST_VTUNES[1], 10.5)
@@ -109,11 +110,41 @@ def tuning_curve(prefix, folder, trim_code, vdd=None):
     codes = [c for _, c in points]
     low, high = crossing(points, CODE_LOW), crossing(points, CODE_HIGH)
     f0 = interpolate(points, 0.6) / (30 * measure.SAMPLE_PERIOD)
+    # stage spread at the centre, the first point
+    spread = stage_spread(*windows[0], vdd / 2)
     return {"vtune": vtunes, "frequency_hz": [c / (30 * measure.SAMPLE_PERIOD) for c in codes], "code": codes,
             "kvco_hz_per_v": (CODE_HIGH - CODE_LOW) / (high - low) / (30 * measure.SAMPLE_PERIOD),
             "nonlinearity_pct": nonlinearity_pct(vtunes, codes), "f0_hz": f0,
-            "operating_points": operating, "saturated": saturated,
+            "operating_points": operating, "saturated": saturated, "stage_spread": spread,
             "cpu_s": (ended.children_user - begun.children_user) + (ended.children_system - begun.children_system)}
+
+
+def stage_spread(path, start_ns, threshold, stages=15):
+    """Sigma over mean of the stage delays. A stage's delay is the mean of its rising and its falling delay, each the
+    time from a crossing of one phase to the next phase's, so that a window with more edges of one kind reads no spread."""
+    columns = measure.read_columns(path, stages + 1)
+    times = columns[0]
+    rising, falling = [], []
+    for k in range(stages):
+        rising.append([t for t in measure.crossings(times, columns[k + 1], threshold, rising=True) if t >= start_ns * 1e-9])
+        falling.append([t for t in measure.crossings(times, columns[k + 1], threshold, rising=False) if t >= start_ns * 1e-9])
+    delays = []
+    for k in range(stages):
+        following = sorted(rising[(k + 1) % stages] + falling[(k + 1) % stages])
+        kinds = []
+        for edges in (rising[k], falling[k]):
+            gaps = []
+            for t in edges:
+                later = [u for u in following if u > t]
+                if later:
+                    gaps.append(later[0] - t)
+            if not gaps:
+                raise TuningError(f"{path}: stage {(k + 1) % stages} has no rising or no falling delay after {start_ns} ns")
+            kinds.append(sum(gaps) / len(gaps))
+        delays.append(sum(kinds) / 2)
+    mean = sum(delays) / len(delays)
+    deviation = math.sqrt(sum((d - mean) ** 2 for d in delays) / (len(delays) - 1))
+    return deviation / mean
 
 
 def interpolate(points, vtune):

@@ -22,14 +22,17 @@ def deck(corner, currents):
     runs = []
     for k, current in enumerate(currents):
         stop = 2e-9 + 4 / (4.5e6 * current)
-        runs.append(f"alter ibench dc = {current}u\ntran 5p {stop:.3g} uic\nwrdata ring_{k}.txt v(p0)\nreset")
+        # the largest step is a twentieth of a stage delay, which the default of 5 ps held far below at low currents
+        largest = 1 / (4.5e6 * current * 30 * 20)
+        runs.append(f"alter ibench dc = {current}u\ntran 5p {stop:.3g} 0 {largest:.3g} uic\nwrdata ring_{k}.txt v(p0)\nreset")
     # the runs start from a supply ramp, since the operating point failed at 60 ua and slow_cold
     body = "\n".join(runs)
     return f"""* ring stage delay
 {spice.kit_header(**corner)}
 .include {spice.STDCELLS}
 .include {spice.ROOT / 'cells' / 'noovar_vco.spice'}
-.option method=gear reltol=1e-4
+* reltol 1e-3 moved the stage delay by under 0.1 % against 1e-4 and saves a third of the time
+.option method=gear reltol=1e-3
 vsupply vdd 0 pwl(0 0 1n {corner['vdd']})
 vreset rst_n 0 pwl(0 0 2n 0 2.05n {corner['vdd']})
 ibench vdd ictl dc 20u

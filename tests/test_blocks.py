@@ -55,3 +55,19 @@ def test_missing_mean_fails():
 def test_currents_move_to_the_target_voltage():
     moved = blocks.at_summing_voltage([10e-6, -20e-6], [0.590, 0.605], 0.598, 0.15e-3)
     assert moved == pytest.approx([10e-6 - 1.2e-6, -20e-6 + 1.05e-6])
+
+
+def test_spread_of_known_currents():
+    currents = [10e-6] * 13 + [10.2e-6, 9.8e-6]
+    assert blocks.spread(currents) == pytest.approx(np.std(currents, ddof=1) / 10e-6, rel=1e-9)
+    assert blocks.spread(currents[::-1]) == pytest.approx(blocks.spread(currents), rel=1e-12)
+    assert blocks.spread([20e-6, 10e-6]) == pytest.approx(np.sqrt(50) / 15, rel=1e-9)
+
+
+def test_spread_of_garbled_currents_fails():
+    with pytest.raises(spice.SimulationError):
+        blocks.spread([10e-6, float("nan"), 10e-6])
+    with pytest.raises(spice.SimulationError):
+        blocks.spread([10e-6, -10e-6, 10e-6])
+    with pytest.raises(spice.SimulationError):
+        blocks.spread([10e-6])

@@ -50,3 +50,28 @@ def test_search_finds_the_nearest_code_within_six_runs(scale):
 
 def test_search_starts_at_mid_code():
     assert trim.next_code({}) == 16
+
+
+def test_close_code_needs_no_neighbour():
+    assert trim.settled({16: 8.23, 12: 7.51})
+    assert trim.settled({12: 7.51, 16: 8.23})
+    assert not trim.settled({16: 8.23, 12: 7.58})
+    assert not trim.settled({16: 8.23})
+    assert trim.next_code({16: 8.23, 12: 7.51}) is None
+
+
+def test_far_code_still_gets_its_neighbour():
+    assert trim.next_code({16: 8.23, 12: 7.56}) == 11
+    assert trim.next_code({12: 7.44, 16: 8.23}) == 14
+    assert trim.next_code({16: 8.23, 12: 7.44}) == 14
+
+
+@pytest.mark.parametrize("scale, runs", [(1.0, 1), (8.2266 / 7.5, 2)])
+def test_search_stops_early_on_a_close_code(scale, runs):
+    def mean_code_of(code):
+        return 7.5 * scale * (30 + code) / 46
+
+    codes = search(mean_code_of)
+    everything = {code: mean_code_of(code) for code in range(32)}
+    assert len(codes) == runs
+    assert trim.select(codes) == trim.select(everything)

@@ -1,3 +1,5 @@
+import statistics
+
 import pytest
 
 from noovar import tuning
@@ -46,3 +48,47 @@ def test_falling_or_nan_curve_fails():
 def test_too_few_points_fail():
     with pytest.raises(tuning.TuningError):
         tuning.nonlinearity_pct([0.5, 0.7], [2, 13])
+
+
+def ring_phases(path, rise_delays, fall_delays=None, laps=8, step=2e-12):
+    """A file of 15 square phases from one edge that passes from stage to stage, each stage rising after its rise
+    delay and falling after its fall delay."""
+    fall_delays = fall_delays or rise_delays
+    transitions = [[] for _ in range(15)]
+    time, level = 0.0, [0] * 15
+    for lap in range(laps):
+        for k in range(15):
+            level[k] = 1 - level[k]
+            time += rise_delays[k] if level[k] else fall_delays[k]
+            transitions[k].append((time, level[k]))
+    rows = []
+    for n in range(int(time / step)):
+        row = [n * step]
+        for k in range(15):
+            state = 0
+            for moment, value in transitions[k]:
+                if moment <= n * step:
+                    state = value
+            row.append(1.2 * state)
+        rows.append(" ".join(f"{value:.6g}" for value in row))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_stage_spread_of_known_delays(tmp_path):
+    delays = [300e-12] * 15
+    delays[4], delays[9] = 330e-12, 270e-12
+    ring_phases(tmp_path / "ring.txt", delays)
+    expected = statistics.stdev(delays) / statistics.mean(delays)
+    assert tuning.stage_spread(tmp_path / "ring.txt", 0, 0.6) == pytest.approx(expected, rel=0.05)
+
+
+def test_unequal_rise_and_fall_give_no_spread(tmp_path):
+    ring_phases(tmp_path / "ring.txt", [250e-12] * 15, [350e-12] * 15, laps=5)
+    assert tuning.stage_spread(tmp_path / "ring.txt", 1.0, 0.6) == pytest.approx(0, abs=1e-3)
+    assert tuning.stage_spread(tmp_path / "ring.txt", 2.7, 0.6) == pytest.approx(0, abs=1e-3)
+
+
+def test_stalled_ring_has_no_spread(tmp_path):
+    (tmp_path / "ring.txt").write_text("\n".join(" ".join(["%g" % (n * 1e-11)] + ["0.0"] * 15) for n in range(100)))
+    with pytest.raises(tuning.TuningError):
+        tuning.stage_spread(tmp_path / "ring.txt", 0, 0.6)
