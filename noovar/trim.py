@@ -17,12 +17,15 @@ SURE_STEPS = 0.25
 LEAST_PHASES = 5
 TEMPERATURE = 27
 
-# One transient serves every code. The bias settles once, the ring is released, and each code runs on from the last.
 # The release waits for today's V-to-I bias after the supply ramp. Change it with the cell, never below what it needs.
 RELEASE_NS = 16
+RESTART_SETTLE_NS = 2
+WINDOW_NS = 22
+# 100 ps steps moved the start-up, and with it the mean codes at slow_cold by 0.2 %, so trim codes keep 20 ps
+RESTART_LARGEST_STEP = "20p"
+# a stepped run measures from START_NS after the release, or STEP_SETTLE_NS after a step
 START_NS = 12
 STEP_SETTLE_NS = 3
-WINDOW_NS = 22
 TIME_STEP = "5p"
 LARGEST_STEP = "100p"
 LONGEST_NS = 4000
@@ -111,7 +114,8 @@ xvco ictl rst_n {phases} vdd 0 noovar_vco
 
 
 class Simulator:
-    """One ngspice process in pipe mode and one transient, which stops after each setting and runs on from there."""
+    """One ngspice process in pipe mode. Trim codes each run from the supply ramp; a stepped run stops after each
+    setting and runs on from there."""
 
     def __init__(self, text, folder, vdd, temperature=TEMPERATURE, name="trim"):
         self.folder = Path(folder).resolve()
@@ -187,9 +191,24 @@ class Simulator:
                 if index == len(windows) - 1:
                     raise
 
+    def restarted_period(self, parameters, name):
+        """Ring period of a run of its own from the supply ramp, measured over the window from 2 ns after the release.
+        The ring's start-up still moves its bias then, but a trim code must read as it always has."""
+        vectors = " ".join(f"v(p{k})" for k in range(15))
+        alters = "\n".join(f"alterparam {key} = {value}" for key, value in parameters.items())
+        begin = RELEASE_NS + RESTART_SETTLE_NS
+        text = self.command(f"{alters}\nreset\ntran {TIME_STEP} {begin + WINDOW_NS:.6g}n 0 {RESTART_LARGEST_STEP} uic\n"
+                            f"wrdata {name} {vectors}")
+        temperatures = re.findall(r"Doing analysis at TEMP = ([-\d.]+)", text)
+        if not temperatures:
+            raise TrimError(f"{name}: no transient ran")
+        if self.temperature is not None and any(abs(float(t) - self.temperature) > 1e-6 for t in temperatures):
+            raise TrimError(f"{name} did not run at {self.temperature} C: {temperatures}")
+        return phase_period(self.folder / name, self.vdd / 2, begin)
+
     def frequency(self, code):
-        levels = {f"vtrim{k}": self.vdd * ((code >> k) & 1) for k in range(5)}
-        return 1 / self.period(levels, f"code_{code}.txt")
+        levels = {f"trim_level{k}": self.vdd * ((code >> k) & 1) for k in range(5)}
+        return 1 / self.restarted_period(levels, f"code_{code}.txt")
 
     def close(self):
         try:
