@@ -65,7 +65,7 @@ delays between neighbouring phase crossings. The two decks take about a second e
 | its parts, wall s (the trim part from the dropped stepped search) | trim 128, offset 45, DAC line 407, loop 686 | trim 116, offset 1, DAC line 195, loop 512 | same runs |
 | DAC line, slow_cold, vin 0.55 V | past the 30-minute limit of one ngspice run in CI, no figure | -67.365 uA plus 8.7351 uA a code, 286.5 CPU s | script with the kit header, schematic |
 | model, typical | trim code 12; Kvco 690.96 MHz/V, f0 126.94 MHz, nonlinearity 2.1214 %; delay 0.4607 Ts, duty 0.9124, charges 1.1457, -0.0791 and 1.701 fC; 969.2 CPU s | trim code 12; Kvco 688.97 MHz/V, f0 126.49 MHz, nonlinearity 1.8599 %; the same edge figures; 714.3 CPU s | `signoff sim`, schematic |
-| its parts, wall s | trim 185, tuning 580, edges 380 | trim 121, tuning 414, edges 182 | same runs |
+| its parts, wall s (the trim part from the dropped stepped search) | trim 185, tuning 580, edges 380 | trim 121, tuning 414, edges 182 | same runs |
 | vco_trim search, typical, codes 0 and 31 added | code 12 at 125.29 MHz (0.234 %) from codes 16, 12 and 11, then 0 and 31; 258.7 CPU s (`signoff sim`) | the same frequencies and code from codes 16 and 12, then 0 and 31; 260.0 CPU s beside another run, about four fifths of the work | script with the kit header, schematic |
 | dc_codes, slow_cold, vin 0.55 V | no figure, the DAC line ran past the 30-minute limit of one ngspice run in CI | trim code 22 from the stepped search that was dropped (the search as it stands reads code 21, as before); offset -3.3933 mV; DAC line as above; mean code 8.8125, model 8.7075, span 3; 981.3 CPU s (trim 184, offset 2, DAC line 291, loop 511 wall s) | `signoff sim`, schematic |
 | model, typical, mismatch sample 1 | trim code 13, no block spreads | trim code 13; Kvco 718.63 MHz/V, nonlinearity 1.5721 %; element spread 0.2265 %, OTA offset -1.7805 mV, stage spread 4.2358 %; 800.9 CPU s | bench run by hand with the sample's header from `signoff sim` |
