@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import dc  # noqa: E402
-from noovar import blocks, codes, spice, trim  # noqa: E402
+from noovar import blocks, codes, settling, spice, trim  # noqa: E402
 
 TS = 2e-9
 FIRST_EDGE = 0.5e-9
@@ -101,6 +101,12 @@ def main():
     input_current = (vin - codes.time_average(time, vpin, start, stop)) / 1e3
     analog = supply + sampler + reference + common + bias
 
+    # release: vint as rst_n rises, then the mean of vint over each sample
+    release_offset = settling.value_at(time, vint, RELEASE) - vcm
+    vint_means = settling.sample_means(time, vint, np.append(edges_at, edges_at[-1] + TS))
+    settle = settling.settle_samples(vint_means, DISCARDED + SETTLING)
+    radius, period = settling.pole_radius(vint_means[DISCARDED:])
+
     print("codes: " + " ".join(str(int(code)) for code in samples))
     print(f"mean_code = {mean:.4f}")
     print(f"code_span = {int(np.max(measured) - np.min(measured))}")
@@ -111,6 +117,10 @@ def main():
     print(f"sum_shift_mv = {sum_shift * 1e3:.4f}")
     print(f"input_current_ua = {input_current * 1e6:.4f}")
     print(f"model_input_current_ua = {parameters['input_current_a'] * 1e6:.4f}")
+    print(f"vint_release_mv = {release_offset * 1e3:.2f}")
+    print(f"settle_samples = {settle}")
+    print(f"pole_radius = {radius:.3f}")
+    print(f"ring_period_samples = {period:.2f}")
     print(f"vint_min_v = {float(np.min(vint[time >= start])):.4f}")
     print(f"vint_max_v = {float(np.max(vint[time >= start])):.4f}")
     print(f"power_analog_mw = {analog * 1e3:.4f}")
