@@ -120,7 +120,10 @@ def main():
     print(f"vint_release_mv = {release_offset * 1e3:.2f}")
     print(f"settle_samples = {settle}")
     print(f"pole_radius = {radius:.3f}")
-    print(f"ring_period_samples = {period:.2f}")
+    if np.isfinite(period):
+        print(f"ring_period_samples = {period:.2f}")
+    else:
+        print("vint's fitted poles are real, so it does not ring")
     print(f"vint_min_v = {float(np.min(vint[time >= start])):.4f}")
     print(f"vint_max_v = {float(np.max(vint[time >= start])):.4f}")
     print(f"power_analog_mw = {analog * 1e3:.4f}")
