@@ -6,7 +6,7 @@ xrin vin sum vss rppd w=2u l=30.7u ; 4 kohm, 2 um wide for matching and low flic
 
 * integrator zero and capacitor
 xrz sum zero vss rppd w=2u l=8.24u ; 1.1 kohm for b near 0.5, final value from the loop model
-xcint zero vint cap_cmim w=28.5u l=28.5u ; 1.2 pF for a near 0.75, final value from the loop model
+xcint zero vint cap_cmim w=35u l=35u ; 1.8 pF, a near 0.45, for a total loop delay near 1 Ts
 
 * wire loads
 xwzero zero vss cparasitic c=5f
