@@ -29,7 +29,7 @@ vota vdd vdd_ota 0
 xota sum vcm vint iota_ota vdd_ota 0 noovar_ota
 xwsum sum 0 cparasitic c=25f
 xwvint vint 0 cparasitic c=15f
-.nodeset v(sum)=0.6 v(vint)=0.6
+.nodeset v(sum)=0.6 v(vint)=0.6 v(xvi.source)=0.4 v(xvi.replica_source)=0.4 v(xvi.drain)=0.55 v(xvi.output)=0.7
 
 * dac at code 8 from xors on the reference supply
 xbit0 x0 vrefp vrefn vrefp vrefn sg13g2_xor2_1
@@ -71,7 +71,7 @@ op
 
 * ota, bias and v-to-i operating points
 let outside = 0
-foreach device n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xbooster.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos n.xvi.xbooster_load.nsg13_lv_pmos n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xreplica_diode.nsg13_lv_pmos n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos
+foreach device n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink_bias.nsg13_lv_nmos n.xvi.xpbias.nsg13_lv_pmos n.xvi.xbooster_load.nsg13_lv_pmos n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xfloor.nsg13_lv_pmos n.xvi.xsink.nsg13_lv_nmos n.xvi.xbooster.nsg13_lv_nmos n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos n.xvi.xreplica_diode.nsg13_lv_pmos n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xcascode_load.nsg13_lv_pmos n.xvi.xcascode_diode.nsg13_lv_nmos n.xvi.xcascode_foot.nsg13_lv_nmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos
   let vgs = abs(@{$device}[vgs])
   let vds = abs(@{$device}[vds])
   let vdsat = abs(@{$device}[vdss])
@@ -96,13 +96,68 @@ print v(vint) v(sum) v(vin)
 print bias_ota_ua bias_vi_ua ota_power_mw
 
 * in-band input noise
-noise v(control) vsignal dec 50 1k 8meg
+* the last argument keeps each device's spectrum for the contributor list
+noise v(control) vsignal dec 50 1k 8meg 1
 setplot noise1
 let density = inoise_spectrum
 let total = integ(density*density)
 let input_noise_uvrms = 1e6*sqrt(total[length(total) - 1])
 let input_density_nv = 1e9*sqrt(total[length(total) - 1]/(frequency[length(frequency) - 1] - frequency[0]))
 print input_density_nv
+
+* five largest contributors, input-referred over the band
+* the dac's elements and the xors each stay below 4 uV and are left out of the list
+set contributors = ( n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos )
+set contributors = ( $contributors n.xota.xdrive.nsg13_lv_pmos n.xota.xsink.nsg13_lv_nmos n.xota.xrc.nr1 n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos )
+set contributors = ( $contributors n.xrc.xrin.nr1 n.xrc.xrz.nr1 n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink_bias.nsg13_lv_nmos n.xvi.xpbias.nsg13_lv_pmos n.xvi.xbooster_load.nsg13_lv_pmos )
+set contributors = ( $contributors n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xfloor.nsg13_lv_pmos n.xvi.xselect.nsg13_lv_nmos n.xvi.xtest_select.nsg13_lv_nmos n.xvi.xsink.nsg13_lv_nmos n.xvi.xbooster.nsg13_lv_nmos )
+set contributors = ( $contributors n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_select.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos n.xvi.xreplica_diode.nsg13_lv_pmos )
+set contributors = ( $contributors n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xcascode_load.nsg13_lv_pmos )
+set contributors = ( $contributors n.xvi.xcascode_diode.nsg13_lv_nmos n.xvi.xcascode_foot.nsg13_lv_nmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xbase_switch.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos )
+set contributors = ( $contributors n.xvi.xtrim_switch4.nsg13_lv_pmos n.xvi.xbias_degeneration.nr1 n.xvi.xsink_bias_degeneration.nr1 n.xvi.xsink_degeneration.nr1 n.xvi.xreplica_sink_degeneration.nr1 n.xvi.xclamp_degeneration.nr1 )
+set contributors = ( $contributors n.xvi.xresistor.nr1 n.xvi.xtest_resistor.nr1 n.xvi.xreplica_resistor.nr1 n.xvi.xreplica_diode_degeneration.nr1 n.xvi.xreplica_mirror_degeneration.nr1 n.xvco.xmaster_n.nsg13_lv_nmos )
+set contributors = ( $contributors n.xvco.xdegeneration.nr1 )
+let gain = onoise_spectrum/inoise_spectrum
+let count = 0
+foreach device $contributors
+  let count = count + 1
+end
+let contribution = vector(count)
+let k = 0
+foreach device $contributors
+  let share = 0*gain
+  let share = onoise_$device/gain
+  let share_total = integ(share*share)
+  let contribution[k] = 1e6*sqrt(share_total[length(share_total) - 1])
+  if contribution[k] = 0
+    set refused = "no noise spectrum for $device"
+  end
+  let k = k + 1
+end
+let rank = 1
+while rank <= 5
+  let largest = -1
+  let index = 0
+  let k = 0
+  while k < count
+    if contribution[k] > largest
+      let largest = contribution[k]
+      let index = k
+    end
+    let k = k + 1
+  end
+  let k = 0
+  foreach device $contributors
+    if k = index
+      set leader = $device
+    end
+    let k = k + 1
+  end
+  echo "contributor $&rank $leader $&largest uV"
+  let contribution[index] = -1
+  let rank = rank + 1
+end
+
 echo "input_noise_uvrms is an estimate from .noise, input-referred from 1 kHz to 8 MHz at the ring control current"
 if $?refused
   echo "input noise refused, $refused"

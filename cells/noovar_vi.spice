@@ -2,20 +2,20 @@
 
 * bias
 * every ratio is a count of equal fingers, since the kit's current density grows with the finger width
-xbias ibias ibias bias_foot vss sg13_lv_nmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=21.4u ps=21.4u  $ 20 ua in 8 fingers of 1 um, 2.5 ua/um, vdsat 0.16 v above its degeneration
-xsink_bias pbias ibias sink_bias_foot vss sg13_lv_nmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=10.7u ps=10.7u  $ 10 ua into the pmos master
+xbias ibias ibias bias_foot vss sg13_lv_nmos w=8u l=0.5u ng=8 ad=2.72p as=2.72p pd=21.44u ps=21.44u  $ 20 ua in 8 fingers of 1/0.5 um, w/l low enough that every sink keeps 50 mv above vdsat at fast_hot, and half the gate area of l = 1 for a fast bias
+xsink_bias pbias ibias sink_bias_foot vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=1.36p as=1.36p pd=10.72u ps=10.72u  $ 10 ua into the pmos master
 xpbias pbias pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=10 ad=3.4p as=3.4p pd=26.8u ps=26.8u  $ 10 ua in 10 fingers, 1 ua/um, vdsat 0.13 v
 xbooster_load booster_gate pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=10.7u ps=10.7u  $ 4 ua
 xreplica_booster_load replica_booster_gate pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=10.7u ps=10.7u  $ 4 ua
+xfloor ictl pbias vdd vdd sg13_lv_pmos w=0.3u l=1u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ about 0.3 ua, keeps the ring turning below the zero of the tuning current
 
 * sink degeneration
 * every sink keeps 1 um of resistor width a finger, so the ratios stay counts of fingers
-xbias_degeneration bias_foot vss vss rppd w=8u l=85u b=0  $ 22 kohm a finger, 55 mv at 2.5 ua, gm r near 0.7, leaves 20 mv of saturation margin on the sinks at fast_hot
+xbias_degeneration bias_foot vss vss rppd w=8u l=85u b=0  $ 22 kohm a finger, 55 mv at 2.5 ua
 xsink_bias_degeneration sink_bias_foot vss vss rppd w=4u l=85u b=0  $ as the master
 xsink_degeneration sink_foot vss vss rppd w=14u l=85u b=0  $ as the master
 xreplica_sink_degeneration replica_sink_foot vss vss rppd w=10u l=85u b=0  $ as the master
-* the clamp's resistor is 3 % short of the others to hold the centre current, which the degeneration had moved by -2.8 %
-xclamp_degeneration clamp_foot vss vss rppd w=7u l=82.6u b=0  $ 17.5 ua at typical with the cascoded drain
+xclamp_degeneration clamp_foot vss vss rppd w=7u l=82.6u b=0  $ 3 % short of the others, to hold the centre current that the degeneration moved
 
 * input selection
 * the switches sit at the common-gate source, where a gate at vdd has full overdrive and a fixed drop
@@ -26,31 +26,30 @@ xselect tune_end test_n source vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p p
 xtest_select test_end test_open source vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ as the tuning switch
 
 * signal common gate
-xsink source ibias sink_foot vss sg13_lv_nmos w=14u l=1u ng=14 ad=4.76p as=4.76p pd=37.5u ps=37.5u  $ 35 ua, the replica sink plus 10 ua of clamp margin
+xsink source ibias sink_foot vss sg13_lv_nmos w=14u l=0.5u ng=14 ad=4.76p as=4.76p pd=37.52u ps=37.52u  $ 35 ua, the replica sink plus 10 ua of clamp margin
 xbooster booster_gate source vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2 ua/um, weak inversion holds the source near 0.33 v, l = 1 for gain
 xcommon_gate drain booster_gate source vss sg13_lv_nmos w=12u l=0.26u ad=4.08p as=4.08p pd=24.7u ps=24.7u  $ 2 ua/um at most, vdsat under 0.1 v
 
 * replica at vmid
 xreplica_resistor vmid replica_end vss rppd w=1u l=76u b=0  $ matches the tuning resistor
 xreplica_select replica_end vdd replica_source vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ always on, as the tuning switch
-xreplica_sink replica_source ibias replica_sink_foot vss sg13_lv_nmos w=10u l=1u ng=10 ad=3.4p as=3.4p pd=26.8u ps=26.8u  $ 25 ua, 3 ua above the replica resistor current at fast_hot
+xreplica_sink replica_source ibias replica_sink_foot vss sg13_lv_nmos w=10u l=0.5u ng=10 ad=3.4p as=3.4p pd=26.8u ps=26.8u  $ 25 ua, 3 ua above the replica resistor current at fast_hot
 xreplica_booster replica_booster_gate replica_source vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ as the booster
 xreplica_common_gate replica_drain replica_booster_gate replica_source vss sg13_lv_nmos w=12u l=0.26u ad=4.08p as=4.08p pd=24.7u ps=24.7u  $ as the common gate
-xreplica_diode replica_drain replica_drain replica_diode_top vdd sg13_lv_pmos w=12u l=0.5u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u  $ 3 to 15 ua, wide for a low vsg at 1.14 v
-xreplica_mirror source replica_drain replica_mirror_top vdd sg13_lv_pmos w=12u l=0.5u ng=6 ad=4.08p as=4.08p pd=28.1u ps=28.1u  $ 1:1, returns the replica current to the signal source
+xreplica_diode replica_drain replica_drain replica_diode_top vdd sg13_lv_pmos w=20u l=0.5u ng=10 ad=6.8p as=6.8p pd=46.8u ps=46.8u  $ 4 to 16 ua, wide for a low vsg at 1.14 v
+xreplica_mirror source replica_drain replica_mirror_top vdd sg13_lv_pmos w=20u l=0.5u ng=10 ad=6.8p as=6.8p pd=46.8u ps=46.8u  $ 1:1, returns the replica current to the signal source
 
-* the mirror side is 5 % shorter to keep the centre current, since degeneration removed the gain that the output's larger vsd gave it
-xreplica_diode_degeneration vdd replica_diode_top vss rppd w=1u l=15u b=0  $ 4 kohm, gm r near 0.8, 65 mv at 16 ua leaves the replica common gate in saturation at slow_cold
-xreplica_mirror_degeneration vdd replica_mirror_top vss rppd w=1u l=14.2u b=0  $ 3.8 kohm, centre current within 0.1 % at typical
+xreplica_diode_degeneration vdd replica_diode_top vss rppd w=1u l=9.5u b=0  $ 2.5 kohm, 40 mv at 16 ua, the most that leaves the replica common gate 50 mv above vdsat at slow_cold
+xreplica_mirror_degeneration vdd replica_mirror_top vss rppd w=1u l=9.5u b=0  $ as the diode's
 
 * sign inversion and clamp
 xflip_diode drain drain vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4 ad=2.72p as=2.72p pd=18.7u ps=18.7u  $ up to 23 ua, l = 0.26 for a pole near 1 ghz, wide for a low vsg at 1.14 v
 xflip output drain vdd vdd sg13_lv_pmos w=8u l=0.26u ng=4 ad=2.72p as=2.72p pd=18.7u ps=18.7u  $ 1:1 with its diode
-xclamp clamp ibias clamp_foot vss sg13_lv_nmos w=7u l=1u ng=7 ad=2.38p as=2.38p pd=18.8u ps=18.8u  $ 17.5 ua, 2.33 times the 7.5 ua centre current, caps the ring near 280 mhz
+xclamp clamp ibias clamp_foot vss sg13_lv_nmos w=7u l=0.5u ng=7 ad=2.38p as=2.38p pd=18.76u ps=18.76u  $ 17.5 ua, caps ictl near 2.1 times its centre value
 * the cascode holds the clamp sink's drain at the common-gate source voltage, so that it matches the other sinks
 xclamp_cascode output cascode_gate clamp vss sg13_lv_nmos w=4u l=0.5u ng=4 ad=1.36p as=1.36p pd=10.7u ps=10.7u  $ 4 fingers at 4.4 ua, as its bias diode
 xcascode_load cascode_gate pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=10.7u ps=10.7u  $ 4 ua
-xcascode_diode cascode_gate cascode_gate cascode_foot vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ one finger of the cascode
+xcascode_diode cascode_gate cascode_gate cascode_foot vss sg13_lv_nmos w=1.5u l=0.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ one and a half cascode fingers, which splits the margin between the cascode at slow_cold and the clamp sink at fast_hot
 xcascode_foot cascode_foot cascode_foot vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ as the booster, so the foot sits at the source voltage
 
 * trim mirror

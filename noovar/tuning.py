@@ -14,7 +14,8 @@ SATURATION_MARGIN = 0.05
 VI_DEVICES = {"xbias": "nmos", "xsink": "nmos", "xreplica_sink": "nmos", "xclamp": "nmos", "xclamp_cascode": "nmos",
               "xbooster": "nmos", "xreplica_booster": "nmos", "xcommon_gate": "nmos", "xreplica_common_gate": "nmos",
               "xbooster_load": "pmos", "xreplica_booster_load": "pmos", "xreplica_diode": "pmos", "xreplica_mirror": "pmos",
-              "xflip_diode": "pmos", "xflip": "pmos", "xtune_diode": "pmos", "xbase_mirror": "pmos"}
+              "xflip_diode": "pmos", "xflip": "pmos", "xtune_diode": "pmos", "xbase_mirror": "pmos",
+              "xfloor": "pmos"}
 
 
 class TuningError(RuntimeError):
