@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/noovar.toml
 
-.PHONY: all tables test typical signoff fullscale crossings layout clean
+.PHONY: all tables test typical signoff fullscale crossings layout reset_level clean
 
 all: tables test
 
@@ -24,6 +24,10 @@ layout:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# vint in reset at the three corners and three inputs
+reset_level:
+	signoff sim $(CONFIG) reset_level --at vin=0.35,0.55,0.85 --out build/reset_level
 
 # whole modulator at typical, one input
 typical:

@@ -37,10 +37,23 @@ I0 + (vint − vmid)/R with I0 ratioed from the bias input. In test mode NMOS sw
 the voltage is low and constant, feed the input branch from vmid instead of vint. The trim mirror (30 + trim)/46
 follows the summation, so f0 and Kvco move together, and a clamp keeps the ring below about 280 MHz at any vint.
 
+The integrator's Cint is 1.8 pF, which sets a near 0.45 with b near 0.46. The total loop delay, with the V-to-I's
+lag at the codes in use, is close to one sample, and at a near 0.69 the loop rang after reset and held a limit cycle
+at fast_hot.
+
 rst_n low holds ring stage 0, clears both flop ranks and closes the integrator reset. Two flops in the sampler hold
 the integrator in reset until the second clock edge after rst_n rises, so a release just after a clock edge does not
-let the DAC charge Cint with every element low. test_open holds the integrator in reset and ties the tuning input to
-vmid.
+let the DAC charge Cint with every element low. In reset every XOR is low, and a park branch (an rppd resistor from
+vdd through a PMOS switch at the rail) supplies the elements' all-low current, so the reset switch does not carry it
+and vint starts near vcm. test_open holds the integrator in reset and ties the tuning input to vmid.
+
+The ring VCO with its buffers is drawn by layout/noovar_vco.py (`make layout`, GDS under build/gds). Its 15 stages
+sit in one row in the folded order 0, 14, 1, 13 ... 7, so that every ring wire, the return included, spans two stage
+pitches, and every stage carries the same reset device. The block is 76.5 × 12.1 µm. signoff/vco.toml checks it alone
+(KLayout DRC, Magic extraction, netgen LVS and the start-up row on the extracted netlist), and signoff/noovar.toml
+simulates its extracted netlist, so every figure below that involves the ring uses the extracted VCO.
+
+![Ring VCO layout](doc/vco_layout.png)
 
 ## Results
 
