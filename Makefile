@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/noovar.toml
 
-.PHONY: all tables test typical signoff fullscale crossings layout clean
+.PHONY: all tables test typical signoff fullscale crossings layout sine release clean
 
 all: tables test
 
@@ -42,6 +42,29 @@ WORKERS ?= 2
 BENCHES ?=
 crossings:
 	$(PYTHON) benches/crossings.py --workers $(WORKERS) $(BENCHES)
+
+# the commit that a recorded run starts on
+COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/runs' || echo ' with uncommitted changes')
+
+# whole modulator with a -3 dBFS sine at typical, outside ci (about 100 cpu minutes); the record goes to doc/runs/
+sine:
+	{ echo "Commit $(COMMIT). signoff sim $(CONFIG) sine --corner typical --out build/sine"; \
+	  echo "Schematic, with the ring VCO extracted."; \
+	  signoff sim $(CONFIG) sine --corner typical --out build/sine; \
+	  cat build/sine/spec/sine/typical/command.log; } 2>&1 | tee doc/runs/sine_typical.txt
+	grep -q '^sndr_db = ' doc/runs/sine_typical.txt
+
+# release phases and full-scale steps at three corners, outside ci (about 50 cpu minutes a corner)
+RELEASE_CORNERS = typical slow_cold fast_hot
+release:
+	{ echo "Commit $(COMMIT). signoff sim $(CONFIG) release --corner CORNER --out build/release/CORNER"; \
+	  echo "Schematic, with the ring VCO extracted."; \
+	  for corner in $(RELEASE_CORNERS); do \
+	    echo; echo "$$corner"; \
+	    signoff sim $(CONFIG) release --corner $$corner --out build/release/$$corner; \
+	    cat build/release/$$corner/spec/release/$$corner/command.log; \
+	  done; } 2>&1 | tee doc/runs/release.txt
+	test $$(grep -c '^cpu_s = ' doc/runs/release.txt) -eq $(words $(RELEASE_CORNERS))
 
 clean:
 	rm -rf build

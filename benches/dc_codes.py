@@ -19,22 +19,23 @@ RELEASE = 20.6e-9
 DISCARDED, SETTLING, MEASURED = 2, 6, 64
 
 
-def transient_deck(prefix, vin, vdd, vrefp, vcm, trim_code):
+def transient_deck(prefix, vin, vdd, vrefp, vcm, trim_code, source=None, release=RELEASE,
+                   samples=DISCARDED + SETTLING + MEASURED):
     saved = " ".join(f"v(b{k})" for k in range(15))
-    end = RELEASE + (DISCARDED + SETTLING + MEASURED + 1) * TS
+    end = release + (samples + 1) * TS
     return f"""* whole modulator at a dc input
 {prefix}
 .include {blocks.TOP}
-{blocks.sources(vdd, vrefp, vcm, vin, trim=trim_code, driven=True, test_open=False)}
+{blocks.sources(vdd, vrefp, vcm, vin, trim=trim_code, driven=True, test_open=False, source=source)}
 * clock and reset through real gates, of kinds that the sampler also uses. The run starts from a supply
 * ramp, since the whole modulator's operating point often fails, and rst_n waits for the V-to-I's bias.
 vclocksupply clocksupply 0 {blocks.ramp(vdd)}
 vclockpulse clockpulse 0 pulse(0 {vdd} {FIRST_EDGE - 60e-12} 50p 50p {TS / 2 - 50e-12} {TS})
 xclockbuffer clk clockpulse clocksupply 0 sg13g2_buf_4
-vresetpulse resetpulse 0 pulse(0 {vdd} {RELEASE - 60e-12} 50p 50p 1 2)
+vresetpulse resetpulse 0 pulse(0 {vdd} {release - 60e-12} 50p 50p 1 2)
 xresetbuffer rst_n resetpulse clocksupply 0 sg13g2_buf_1
 .save {saved} v(xdut.vint) v(xdut.sum) v(vin) v(clk) i(vsupply) i(vsupplyd) i(vreference) i(vreferencen) i(vcommon) i(vmiddle) v(ibias)
-.tran 20p {end:.4g} uic
+.tran 20p {end:.6g} uic
 * klu gives the same vint as the default solver in less time
 .option klu
 .control
@@ -44,6 +45,15 @@ run
 wrdata codes.txt {saved} v(xdut.vint) v(xdut.sum) v(vin) i(vsupply) i(vsupplyd) i(vreference) i(vcommon) i(vmiddle) v(ibias)
 .endc
 """
+
+
+def clock_edges(release, count):
+    """The first count clock edges after release."""
+    edges_at = FIRST_EDGE + TS * np.arange(int((release - FIRST_EDGE) / TS) + count + 2)
+    edges_at = edges_at[edges_at > release][:count]
+    if len(edges_at) != count:
+        raise codes.MeasurementError("the run holds fewer clock edges than the record needs")
+    return edges_at
 
 
 def read_record(path):

@@ -18,14 +18,15 @@ def ramp(level):
     return f"pwl(0 0 {RAMP:.3g} {level})"
 
 
-def sources(vdd, vrefp, vcm, vin, trim=16, driven=False, test_open=True):
+def sources(vdd, vrefp, vcm, vin, trim=16, driven=False, test_open=True, source=None):
     """Bench sources around one noovar instance named xdut, ramped from zero for a run with uic.
-    A driven bench brings its own clk and rst_n."""
+    A driven bench brings its own clk and rst_n. source, when given, holds the lines that drive node source in
+    place of the ramp to vin."""
     bits = [(trim >> k) & 1 for k in range(5)]
     lines = [
         f"vsupply vdd 0 {ramp(vdd)}", f"vsupplyd vddd 0 {ramp(vdd)}", f"vreference vrefp 0 {ramp(vrefp)}",
         "vreferencen vrefn 0 0", f"vcommon vcm 0 {ramp(vcm)}", f"vmiddle vmid 0 {ramp(0.6)}",
-        f"ibiasing ibias 0 {ramp('20u')}", f"vsource source 0 {ramp(vin)}", "rsource source vin 1k",
+        f"ibiasing ibias 0 {ramp('20u')}", source or f"vsource source 0 {ramp(vin)}", "rsource source vin 1k",
     ]
     lines += [f"vtrim{k} trim{k} 0 {ramp(vdd) if bit else 0}" for k, bit in enumerate(bits)]
     if not driven:
