@@ -131,7 +131,7 @@ def one_release(prefix, folder, phase_ns, vdd, vrefp, vcm, trim_code):
         part = slice(index * SEGMENT, (index + 1) * SEGMENT)
         found[f"settle_{name}"] = settling.settle_samples(means[part], SEGMENT - TAIL)
         found[f"latched_{name}"] = latched(flags[part])
-        found[f"vint_{name}_mean_v"] = float(np.mean(means[part][-TAIL:]))
+        found[f"vint_end_{name}_v"] = float(np.mean(means[part][-TAIL:]))
     found["folds"] = sum(flag is True for flag in flags)
     found["fold_flags"] = flags
     return found
@@ -145,6 +145,7 @@ def main():
     prefix = spice.prefix(**corner)
     print(f"vin {LOW} V at release, {HIGH} V from sample {SEGMENT}, {LOW} V from sample {2 * SEGMENT}, "
           f"{EDGE * 1e12:.0f} ps edges through 1 kohm; settling judged against the last {TAIL} samples of each part")
+    print("folds: f marks a sample past the fold (more than 15 transitions), ? one that the bits cannot tell")
     cpu = 0.0
 
     # trim at 27 c with this corner's process, supply and sample
@@ -169,8 +170,10 @@ def main():
         print(f"{name}_vint_release_mv = {found['vint_release_v'] * 1e3:.2f}")
         for part in SEGMENTS:
             print(f"{name}_settle_{part} = {found[f'settle_{part}']}")
+            if found[f"settle_{part}"] >= SEGMENT - TAIL:
+                print(f"{name}: vint had not settled in the {part} part before its last {TAIL} samples")
         for part in SEGMENTS:
-            print(f"{name}_vint_{part}_v = {found[f'vint_{part}_mean_v']:.4f}")
+            print(f"{name}_vint_end_{part}_v = {found[f'vint_end_{part}_v']:.4f}")
         print(f"{name}_folds = {found['folds']}")
         for part in SEGMENTS:
             print(f"{name}_latched_{part} = {int(found[f'latched_{part}'])}")
