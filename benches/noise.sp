@@ -55,18 +55,24 @@ vtest test_open 0 0
 xswitches sum vint run test_open vdd 0 noovar_switches
 
 * v-to-i at the mid trim code into the ring
-* the ring is left out of reset, since its reset state gives no operating point, and its control pin sees only gates
+* The ring is held in reset with nodesets at its reset levels, as in the loop-gain deck, since a free ring has only
+* its metastable point; its control pin sees the same gates either way.
 vtrim trim_high 0 {vdd}
+vring_reset ring_reset 0 0
+.nodeset v(xvco.n0)=0 v(xvco.n1)={vdd} v(xvco.n2)=0 v(xvco.n3)={vdd} v(xvco.n4)=0 v(xvco.n5)={vdd} v(xvco.n6)=0
++ v(xvco.n7)={vdd} v(xvco.n8)=0 v(xvco.n9)={vdd} v(xvco.n10)=0 v(xvco.n11)={vdd} v(xvco.n12)=0 v(xvco.n13)={vdd} v(xvco.n14)=0
 xvi vint vmid test_open 0 0 0 0 trim_high ictl ivi_load vdd 0 noovar_vi
 vsense ictl ictl_vco 0
 * the control current as a voltage for .noise, through a noiseless transresistance
 hsense control 0 vsense 1k
-xvco ictl_vco trim_high p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 vdd 0 noovar_vco
+xvco ictl_vco ring_reset p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 vdd 0 noovar_vco
 xwictl ictl 0 cparasitic c=8f
 
 .control
 set num_threads=1
 set noaskquit
+* a transient operating point is none for .noise, so keep its fallback short; the post script refuses it
+optran 1 1 1 10p 1n 0
 op
 
 * ota, bias and v-to-i operating points
@@ -106,7 +112,8 @@ let input_density_nv = 1e9*sqrt(total[length(total) - 1]/(frequency[length(frequ
 print input_density_nv
 
 * five largest contributors, input-referred over the band
-* the dac's elements and the xors each stay below 4 uV and are left out of the list
+* the dac's elements and the xors each stay below 4 uV and are left out of the list, and the ring's master is
+* extracted, so its devices carry other names
 set contributors = ( n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos )
 set contributors = ( $contributors n.xota.xdrive.nsg13_lv_pmos n.xota.xsink.nsg13_lv_nmos n.xota.xrc.nr1 n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos )
 set contributors = ( $contributors n.xrc.xrin.nr1 n.xrc.xrz.nr1 n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink_bias.nsg13_lv_nmos n.xvi.xpbias.nsg13_lv_pmos n.xvi.xbooster_load.nsg13_lv_pmos )
@@ -115,8 +122,7 @@ set contributors = ( $contributors n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xrepli
 set contributors = ( $contributors n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xcascode_load.nsg13_lv_pmos )
 set contributors = ( $contributors n.xvi.xcascode_diode.nsg13_lv_nmos n.xvi.xcascode_foot.nsg13_lv_nmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xbase_switch.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos )
 set contributors = ( $contributors n.xvi.xtrim_switch4.nsg13_lv_pmos n.xvi.xbias_degeneration.nr1 n.xvi.xsink_bias_degeneration.nr1 n.xvi.xsink_degeneration.nr1 n.xvi.xreplica_sink_degeneration.nr1 n.xvi.xclamp_degeneration.nr1 )
-set contributors = ( $contributors n.xvi.xresistor.nr1 n.xvi.xtest_resistor.nr1 n.xvi.xreplica_resistor.nr1 n.xvi.xreplica_diode_degeneration.nr1 n.xvi.xreplica_mirror_degeneration.nr1 n.xvco.xmaster_n.nsg13_lv_nmos )
-set contributors = ( $contributors n.xvco.xdegeneration.nr1 )
+set contributors = ( $contributors n.xvi.xresistor.nr1 n.xvi.xtest_resistor.nr1 n.xvi.xreplica_resistor.nr1 n.xvi.xreplica_diode_degeneration.nr1 n.xvi.xreplica_mirror_degeneration.nr1 )
 let gain = onoise_spectrum/inoise_spectrum
 let count = 0
 foreach device $contributors

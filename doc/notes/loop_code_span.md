@@ -15,4 +15,6 @@ Cint is now 1.8 pF (a near 0.45, b unchanged) and the reset parks the DAC's all-
 alternate between 8 and 9 at typical (span 2, pole radius of vint 0.40, vint 10 mV from vcm at release), and span 6 to
 9 at fast_hot (span 2, pole radius 0.69, 4 mV at release). The integrator loop's phase margin fell from 62.6 to 59.9
 degrees at slow_cold. The lower a raises the in-band noise transfer by about 3.7 dB, which the quantization budget of
-about 80 dB carries.
+about 80 dB carries. It also lowers the integrator's gain at 8 MHz by 1.5, so the
+V-to-I's noise, referred to the input, rose from 83.9 to 111.6 uV at typical (noise deck, schematic V-to-I). The noise
+row was unmet before and needs a quieter V-to-I either way.
