@@ -95,17 +95,7 @@ let ota_power_mw = 1e3*v(vdd)*(i(vota) + i(viota))
 print v(vint) v(sum) v(vin)
 print bias_ota_ua bias_vi_ua ota_power_mw
 
-* in-band input noise
-* the last argument keeps each device's spectrum for the contributor list
-noise v(control) vsignal dec 50 1k 8meg 1
-setplot noise1
-let density = inoise_spectrum
-let total = integ(density*density)
-let input_noise_uvrms = 1e6*sqrt(total[length(total) - 1])
-let input_density_nv = 1e9*sqrt(total[length(total) - 1]/(frequency[length(frequency) - 1] - frequency[0]))
-print input_density_nv
-
-* five largest contributors, input-referred over the band
+* devices ranked after the noise run
 * the dac's elements and the xors each stay below 4 uV and are left out of the list
 set contributors = ( n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos )
 set contributors = ( $contributors n.xota.xdrive.nsg13_lv_pmos n.xota.xsink.nsg13_lv_nmos n.xota.xrc.nr1 n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos )
@@ -117,45 +107,62 @@ set contributors = ( $contributors n.xvi.xcascode_diode.nsg13_lv_nmos n.xvi.xcas
 set contributors = ( $contributors n.xvi.xtrim_switch4.nsg13_lv_pmos n.xvi.xbias_degeneration.nr1 n.xvi.xsink_bias_degeneration.nr1 n.xvi.xsink_degeneration.nr1 n.xvi.xreplica_sink_degeneration.nr1 n.xvi.xclamp_degeneration.nr1 )
 set contributors = ( $contributors n.xvi.xresistor.nr1 n.xvi.xtest_resistor.nr1 n.xvi.xreplica_resistor.nr1 n.xvi.xreplica_diode_degeneration.nr1 n.xvi.xreplica_mirror_degeneration.nr1 n.xvco.xmaster_n.nsg13_lv_nmos )
 set contributors = ( $contributors n.xvco.xdegeneration.nr1 )
-let gain = onoise_spectrum/inoise_spectrum
-let count = 0
-foreach device $contributors
-  let count = count + 1
-end
-let contribution = vector(count)
-let k = 0
-foreach device $contributors
-  let share = 0*gain
-  let share = onoise_$device/gain
-  let share_total = integ(share*share)
-  let contribution[k] = 1e6*sqrt(share_total[length(share_total) - 1])
-  if contribution[k] = 0
-    set refused = "no noise spectrum for $device"
+
+* in-band input noise
+* the last argument keeps each device's spectrum for the contributor list
+noise v(control) vsignal dec 50 1k 8meg 1
+setplot noise1
+let density = inoise_spectrum
+let total = integ(density*density)
+let input_noise_uvrms = 1e6*sqrt(total[length(total) - 1])
+let input_density_nv = 1e9*sqrt(total[length(total) - 1]/(frequency[length(frequency) - 1] - frequency[0]))
+print input_density_nv
+
+* five largest contributors, input-referred over the band
+if $?contributors
+  let gain = onoise_spectrum/inoise_spectrum
+  let count = 0
+  foreach device $contributors
+    let count = count + 1
   end
-  let k = k + 1
-end
-let rank = 1
-while rank <= 5
-  let largest = -1
-  let index = 0
-  let k = 0
-  while k < count
-    if contribution[k] > largest
-      let largest = contribution[k]
-      let index = k
-    end
-    let k = k + 1
-  end
+  let contribution = vector(count)
   let k = 0
   foreach device $contributors
-    if k = index
-      set leader = $device
+    let share = 0*gain
+    let share = onoise_$device/gain
+    let share_total = integ(share*share)
+    let contribution[k] = 1e6*sqrt(share_total[length(share_total) - 1])
+    if contribution[k] = 0
+      set refused = "no noise spectrum for $device"
     end
     let k = k + 1
   end
-  echo "contributor $&rank $leader $&largest uV"
-  let contribution[index] = -1
-  let rank = rank + 1
+  let rank = 1
+  while rank <= 5
+    if rank > count
+      break
+    end
+    let largest = -1
+    let index = 0
+    let k = 0
+    while k < count
+      if contribution[k] > largest
+        let largest = contribution[k]
+        let index = k
+      end
+      let k = k + 1
+    end
+    let k = 0
+    foreach device $contributors
+      if k = index
+        set leader = $device
+      end
+      let k = k + 1
+    end
+    echo "contributor $&rank $leader $&largest uV"
+    let contribution[index] = -1
+    let rank = rank + 1
+  end
 end
 
 echo "input_noise_uvrms is an estimate from .noise, input-referred from 1 kHz to 8 MHz at the ring control current"
