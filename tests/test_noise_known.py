@@ -13,7 +13,7 @@ BOLTZMANN = 1.380649e-23
 
 def integration_lines():
     deck = (ROOT / "benches" / "noise.sp").read_text()
-    found = re.search(r"(?ms)^\* in-band input noise\n(.*?)^(?:\* five largest contributors|\.endc)", deck)
+    found = re.search(r"(?ms)^\* in-band input noise\n(.*?)^\.endc", deck)
     if not found:
         raise ValueError("benches/noise.sp has no '* in-band input noise' block")
     return found.group(1)
@@ -31,7 +31,6 @@ def measure(network, folder):
         "let divider_current = -i(vsignal)",
         "print divider_gain divider_current",
         integration_lines(),
-        "print input_noise_uvrms",
         ".endc",
         ".end",
     ])
