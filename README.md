@@ -91,12 +91,24 @@ met the verdict is SIGNOFF OPEN, and `signoff/pending` lists what is open and wh
 On a fresh machine:
 
 ```
-python3 -m pip install -r requirements.txt && make tables && make test    # kit tables and the tests
-make typical                                                             # whole modulator at typical, vin = 0.55 V
+python3 -m pip install -r requirements.txt && $PYTHON_EXE -m pip install gdstk
+make tables && make test && make layout      # kit tables, the tests and the ring VCO's GDS
+make typical                                 # whole modulator at typical, vin = 0.55 V
 ```
 
-`.ci/run` does the first line, then `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`.
+`.ci/run` does these steps, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and
+ends with its CPU minutes and wall time. `$PYTHON_EXE` is the Python that has the klayout module, which draws the
+kit's PCells for the layout.
+
+Longer runs are make targets outside CI. Their output is committed under doc/runs/, failures included.
+
+| Target | What it runs | Output |
+|---|---|---|
+| `make crossings` | every bench at the five crossed corners, WORKERS at a time | doc/runs/crossings.txt |
+| `make sine` | the whole modulator at typical with a −3 dBFS sine at 2.93 MHz, 512 coherent samples, SNDR and HD2 over 8 MHz | doc/runs/sine_typical.txt |
+| `make release` | release phases 0.1 to 1.6 ns after a clock edge and full-scale input steps, three corners | doc/runs/release.txt |
+| `make reset_level` | vint with the integrator in reset, three inputs and corners | build/reset_level |
+| `make fullscale` | dc_codes at vin = 0.35 and 0.85 V at slow_cold | doc/runs/fullscale_slow_cold.txt |
 
 Every bench prints its CPU time as cpu_s. The figures below are single runs of `signoff sim` at typical on this
 machine (8 cores, one ngspice thread a run). The whole of CI runs `signoff run` on every corner and mismatch sample
@@ -114,6 +126,21 @@ whole modulator on transistors at four inputs and three corners, take most of it
 | make tables | gm/ID, ring and sampler sweeps (three in parallel) | about 11 min |
 
 
+## Crossed corners
+
+The locked corners pair slow transistors with cold, high-resistance passives, and fast transistors with hot,
+low-resistance passives. The supply and temperature ranges also allow the crossings below, which are the corners of
+benches/crossings.toml. That configuration includes signoff/noovar.toml, so it runs the same benches and cells, and
+it lies outside signoff/, so CI does not run it.
+
+| Crossing | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| slow_hot | ss | 1.14 V | 105 C | wcs |
+| fast_hot_low | ff | 1.14 V | 105 C | bcs |
+| fast_cold | ff | 1.26 V | −40 C | bcs |
+| slow_cold_bcs | ss | 1.14 V | −40 C | bcs |
+| fast_hot_wcs | ff | 1.26 V | 105 C | wcs |
+
 ## Layout of the project
 
 | Path | Contents |
@@ -124,7 +151,9 @@ whole modulator on transistors at four inputs and three corners, take most of it
 | model/ | the modulator model |
 | scripts/ | the kit sweeps that write the gm/ID and delay tables into build/tables |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and notes on design failures |
+| layout/ | the gdstk script that draws the ring VCO, and the script of its plot |
+| tests/ | the tests, with planted faults under tests/faults and written inputs under tests/cases |
+| doc/ | the design review table, notes on design failures, and the records of long runs under doc/runs |
 
 ## Ports
 

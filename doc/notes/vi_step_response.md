@@ -25,3 +25,6 @@ The whole modulator at typical and vin = 0.55 V (dc_codes, schematic) shows the 
 at 0.761 V and swings 0.518, 0.697, 0.565, 0.670, 0.588, 0.648, 0.605 and 0.637 V at its turning points, a period of
 about 8.5 samples and a decay of about 0.55 a period (pole radius near 0.93). The codes settle to 8 and 9 after about
 30 samples, and the 64 measured codes from sample 8 span 6 to 12, so the loop_stability row (span at most 4) is missed.
+
+That run had Cint at 1.2 pF and the reset without its park branch. With Cint at 1.8 pF and the park branch the same
+loop settles within the discarded samples (see the note on the loop's code span), while the V-to-I's lag is unchanged.
