@@ -57,30 +57,36 @@ simulates its extracted netlist, so every figure below that involves the ring us
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads), none yet from
-an extracted layout. The figures were made by `signoff run signoff/noovar.toml` in a CI run on a fresh clone.
-`signoff run` holds each figure to the specification's limit and writes its table to
-`build/signoff/noovar/spec/table.md`. What is not met yet stands in `signoff/pending`.
+The ring VCO's figures come from its extracted layout (Magic, capacitance only), and every other block is simulated
+from its schematic with junction areas and estimated wire loads. The figures were made by `signoff run` in a clean CI
+run of `.ci/run` on a fresh clone (commit "Noise deck: ring held in reset, short operating-point fallback, no
+contributors from the extracted ring"). `signoff run` holds each figure to the specification's limit and writes its
+table to `build/signoff/noovar/spec/table.md`. What is not met yet stands in `signoff/pending`.
 
 | Row | Limit | Typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| mean code against 7.5 − 20/V (vin − 0.6 V), vin 0.40, 0.55, 0.68, 0.82 V | ≤ 0.5 LSB at typical, ≤ 1 LSB | 0.00 to 0.11 LSB | no figure, the DAC line deck ran past 30 min | 0.04 to 0.20 LSB | dc_codes, schematic |
-| mean code against the model's | ≤ 0.3 LSB | 0.05 to 0.19 LSB | no figure | 0.06 to 0.36 LSB, unmet | dc_codes, schematic |
-| analog power without the decimator | (4.5 mW with it) | 1.85 to 2.58 mW, sampler 0.66 to 1.00 mW | | 2.11 to 2.88 mW | dc_codes, schematic |
-| VCO centre after trim (at 27 C) | ≤ 2 % | 0.234 % (code 12) | 0.726 % (code 21) | 0.170 % (code 7) | vco_trim, schematic |
-| trim range down / up (at 27 C) | ≥ 25 % each | 35.2 / 30.9 % | 34.6 / 29.6 % | 36.8 / 33.2 % | vco_trim, schematic |
-| VCO centre after trim, five mismatch samples | ≤ 2 % | 0.39 to 0.71 % | | | vco_trim, schematic |
-| VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 2.12 % | no figure, the sweep stops at code 12.66 | no figure, a V-to-I device leaves saturation | model bench, schematic |
-| ring start-up from reset | ≤ 20 ns | 0.36 ns | 0.97 ns | 6.67 ns | vco_startup, schematic |
-| integrator loop phase margin | ≥ 55° | 65.8° | no figure, the operating point fails (73.1° at 105 C) | 65.6° | ota_loop, schematic |
-| input-referred noise, 8 MHz band | ≤ 60 µV | 82.1 µV, unmet | 90.3 µV, unmet | 78.9 µV, unmet | noise, an estimate from .noise, schematic |
+| mean code against 7.5 − 20/V (vin − 0.6 V), vin 0.40, 0.55, 0.68, 0.82 V | ≤ 0.5 LSB at typical, ≤ 1 LSB | 0.02 to 0.04 LSB | 0.04 to 0.39 LSB | 0.01 to 0.41 LSB | dc_codes |
+| mean code against the model's | ≤ 0.3 LSB | 0.03 to 0.06 LSB | 0.02 to 0.06 LSB | 0.01 to 0.12 LSB | dc_codes |
+| span of the 64 measured codes | ≤ 4 LSB | 1 to 2 | 1 to 2 | 2 to 4 | dc_codes |
+| vint at release, against vcm | (about 20 mV) | −28 to +32 mV | −98 to +99 mV | −11 to +13 mV | dc_codes |
+| pole radius fitted to vint after release | (0.8) | 0.22 to 0.54 | 0.33 to 0.55 | 0.52 to 0.84 | dc_codes |
+| analog power without the decimator | (4.5 mW with it) | 1.85 to 2.56 mW, sampler 0.66 to 1.00 mW | 1.65 to 2.37 mW | 2.11 to 2.85 mW | dc_codes |
+| VCO centre after trim (at 27 C) | ≤ 2 % | 0.574 % (code 13) | 0.185 % (code 24) | 1.202 % (code 7) | vco_trim |
+| trim range down / up (at 27 C) | ≥ 25 % each | 34.5 / 30.3 % | 34.0 / 29.3 % | 35.9 / 32.4 % | vco_trim |
+| VCO centre after trim, five mismatch samples | ≤ 2 % | 0.20 to 1.32 % | | | vco_trim |
+| VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 2.22 % | no figure, the sweep reaches code 12.96 | no figure, a V-to-I device leaves saturation at code 0.5 | model |
+| ring start-up from reset, in the modulator | ≤ 20 ns | 0.33 ns | 10.98 ns | 0.25 ns | vco_startup |
+| ring start-up from reset, VCO alone | ≤ 20 ns | | 0.45 ns at the worst corner | | vco.toml |
+| integrator loop phase margin | ≥ 55° | 61.8° | 59.9° (69.2° at 105 C) | 61.2° | ota_loop |
+| input-referred noise, 8 MHz band | ≤ 60 µV | 111.6 µV, unmet | 128.2 µV, unmet | 101.4 µV, unmet | noise, an estimate from .noise |
 | SNDR, SFDR | ≥ 62 dB, 72 dBc | the model of errors and noise is not built yet | | | |
 | power with the decimator | ≤ 4.5 mW | the decimator is not built yet | | | |
 
-The model bench at typical also gives Kvco = 691 MHz/V, and, in a `signoff sim` run before the last change to the
-fixed element, a clock-to-DAC delay of 0.46 Ts, a duty of 0.912 for an active element, and charges of +0.98 fC a
-rise, −0.08 fC a fall and +1.65 fC a glitch against ideal steps.
-
+The model bench at typical also gives Kvco = 690 MHz/V and a clock-to-DAC delay of 0.48 Ts. Its five mismatch
+samples give element spreads of 0.17 to 0.28 %, OTA offsets of −0.58 to +0.69 mV and ring stage spreads of 4.0 to
+6.3 %, for the SNDR row on mismatch samples. The VCO's own configuration passes DRC, LVS and its start-up row at the
+three corners (SIGNOFF PASS), and both planted faults are caught: the Miller capacitor tied past its resistor misses
+ota_stability, and a ring stage wired to the next but one fails LVS.
 
 ## Running it
 
@@ -110,21 +116,21 @@ Longer runs are make targets outside CI. Their output is committed under doc/run
 | `make reset_level` | vint with the integrator in reset, three inputs and corners | build/reset_level |
 | `make fullscale` | dc_codes at vin = 0.35 and 0.85 V at slow_cold | doc/runs/fullscale_slow_cold.txt |
 
-Every bench prints its CPU time as cpu_s. The figures below are single runs of `signoff sim` at typical on this
-machine (8 cores, one ngspice thread a run). The whole of CI runs `signoff run` on every corner and mismatch sample
-and took 100 minutes on this machine, against the 30 minutes that the specification aims at. The agreement rows, which run the
-whole modulator on transistors at four inputs and three corners, take most of it.
+Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (8 cores, one ngspice thread a
+run, with other runs sharing the machine). That run took 303.6 CPU minutes and 59 minutes of wall time in all, against a
+budget of 300 CPU minutes.
 
-| Bench | What it simulates | CPU a run |
-|---|---|---|
-| dc_codes | trim search, offset deck, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 26 to 28 min; at slow_cold the DAC line alone passes 30 min |
-| model | trim search, tuning curve with flop loads, edge deck | 20 min |
-| vco_trim | trim search and codes 0, 16 and 31 | 6 to 9 min |
-| vco_startup | ring from reset release | 2.5 min |
-| ota_loop | loop gain with the integrator's loads | 15 s |
-| noise | .noise from vin to the ring control current | 10 s |
-| make tables | gm/ID, ring and sampler sweeps (three in parallel) | about 11 min |
-
+| Bench | What it simulates | Runs | CPU a run |
+|---|---|---|---|
+| dc_codes | trim search, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 12.6 to 17.8 min |
+| model | trim search, tuning curve with flop loads, edge deck, mismatch spreads in samples | 8 | 8.0 to 11.8 min |
+| vco_trim | trim search and codes 0, 16 and 31 | 8 | 2.9 to 7.5 min |
+| vco_startup | ring from reset release | 3 | 1.3 to 2.2 min |
+| ota_loop | loop gain with the integrator's loads | 4 | 8 to 19 s |
+| noise | .noise from vin to the ring control current | 3 | 12 to 13 s |
+| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 5 min |
+| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | about 2 min |
+| make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 59 min |
 
 ## Crossed corners
 
