@@ -128,8 +128,8 @@ budget of 300 CPU minutes.
 | vco_startup | ring from reset release | 3 | 1.3 to 2.2 min |
 | ota_loop | loop gain with the integrator's loads | 4 | 8 to 19 s |
 | noise | .noise from vin to the ring control current | 3 | 12 to 13 s |
-| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 5 min |
-| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | about 2 min |
+| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 2.5 min of wall time, start-up 73 to 114 s a corner |
+| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | about 4 CPU min in all |
 | make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 59 min |
 
 ## Crossed corners
