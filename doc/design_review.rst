@@ -151,7 +151,9 @@ model, with whole-loop runs at corners that CI does not run. No limit was eased.
        the XORs read 13.2 and 12.6, so an overshoot can hold the loop at the clamp.
      - serious
      - The ring must reach code 14.5 at every corner after trim, and no input in range, full-scale step or release
-       phase may latch the loop at the clamp's fold.
+       phase may latch the loop at the clamp's fold. The clamp now sits at 2.15 times the centre current, which
+       reaches code 14.7 at typical but only 12.96 at slow_cold, so a clamp that tracks the ring is still needed
+       (pending).
      - The model bench's tuning sweep over codes 0.5 to 14.5 and the clamp frequency in the V-to-I step deck at
        every corner. The release-phase and full-scale-step sweep is pending.
    * - T2
@@ -160,14 +162,19 @@ model, with whole-loop runs at corners that CI does not run. No limit was eased.
        then 0.8 to 1.2 Ts, the transistor loop rings with a pole radius near 0.95 at typical and holds a limit cycle
        between codes 0 and 15 at fast_hot, while the mean-code rows still pass.
      - serious
-     - The V-to-I's speed must not follow the code, and Cint and Rz are sized for the worst total delay.
-     - loop_stability (dc_codes.code_span at every corner and input); dc_codes prints the samples to settle after
-       reset and the pole radius fitted to vint; the V-to-I step deck at codes 1, 2.5, 7.5 and 14.
+     - Cint is 1.8 pF, so a is near 0.45 for a total delay near one sample, and the loop settles within the
+       discarded samples at every corner and input. The V-to-I's delay still follows the code (1.1 to 4.8 ns from
+       code 1 to 14) and needs mirror nodes that carry a current that does not follow the code (pending).
+     - loop_stability (dc_codes.code_span, 1 to 4 over the corners and inputs in the closing CI run); dc_codes prints
+       the samples to settle after reset and the pole radius fitted to vint (0.22 to 0.84); the vi_step deck at
+       codes 1, 2.5, 7.5 and 14.
    * - T3
      - The noise row reads 82 uV at typical against 60 uV, with the integrator side at about 48 uV, because every
        current source between vint and the ring adds about as much as the tuning resistor.
      - serious
-     - Fewer current sources in the signal path, each carrying no more current than the tuning needs.
+     - Fewer current sources in the signal path, each carrying no more current than the tuning needs. Three
+       attempts on the present topology missed (doc/notes), and the 1.8 pF of Cint raised the V-to-I's share, so
+       the row stands unmet at 101 to 128 uV until the V-to-I is redesigned.
      - noise at every corner; the deck prints its five largest contributors.
    * - T4
      - Two clean CI runs took 100 and 117 minutes of CI's 120 with half of the specification built.
@@ -177,19 +184,24 @@ model, with whole-loop runs at corners that CI does not run. No limit was eased.
    * - T5
      - A whole-loop run at slow, 1.14 V, 105 C stopped with 'Timestep too small' under reltol 1e-3.
      - serious
-     - Each block's shortest bench and the whole loop at one input run at the crossings, outside CI.
+     - Each block's shortest bench and the whole loop at one input run at the crossings, outside CI. The whole
+       loop at slow, 1.14 V, 105 C still stops with 'Timestep too small', and noise misses at every crossing
+       (pending).
      - ``make crossings``, recorded under doc/runs.
    * - T6
      - In reset the switch between the summing node and vint carries the DAC's all-low current, so vint sits 0.16 V
        above vcm at typical and every release starts about seven codes high.
      - serious
      - A park branch from vdd supplies the all-low element current in reset and the reset switch is wider. What is
-       left is the input current through a switch that is nearly off at mid-rail at 1.14 V and -40 C.
-     - The reset_level deck at every corner and crossing; dc_codes prints vint at release.
+       left is the input current through a switch that is nearly off at mid-rail at 1.14 V and -40 C, so vint
+       starts up to 99 mV from vcm at slow_cold (pending).
+     - The reset_level deck at every corner and crossing; dc_codes prints vint at release (-28 to +32 mV at
+       typical, -11 to +13 mV at fast_hot).
    * - T7
      - A transistor sine at typical (-3 dBFS, 2.93 MHz, 512-sample coherent record) gave about 42 dB of in-band
        SNDR, almost all of it a second harmonic, where an ideal-element loop with the same a, b and delay gives
        71 dB. No DC row sees it.
      - serious
-     - The cause is to be found with the shortest separating runs and mended in the circuit.
+     - The cause is to be found with the shortest separating runs and mended in the circuit (pending). The make
+       target reproduced the case before the loop changes: 42.31 dB and a second harmonic at -42.33 dBc.
      - The make target ``sine``, recorded under doc/runs, and later the model of errors and noise.
