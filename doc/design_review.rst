@@ -151,9 +151,10 @@ model, with whole-loop runs at corners that CI does not run. No limit was eased.
        the XORs read 13.2 and 12.6, so an overshoot can hold the loop at the clamp.
      - serious
      - The ring must reach code 14.5 at every corner after trim, and no input in range, full-scale step or release
-       phase may latch the loop at the clamp's fold. The clamp now sits at 2.15 times the centre current, which
-       reaches code 14.7 at typical but only 12.96 at slow_cold, so a clamp that tracks the ring is still needed
-       (pending).
+       phase may latch the loop at the clamp's fold. The clamp sits at 2.15 times the centre current. The trimmed ring
+       reaches 249.5 MHz (code 14.97) there at typical and 220 MHz (code 13.2) at slow_cold, and at fast_hot it
+       runs to 267 MHz, past the fold, where it reads 13.96 (vi_step). A clamp that tracks the ring is still
+       needed (pending).
      - The model bench's tuning sweep over codes 0.5 to 14.5 and the clamp frequency in the V-to-I step deck at
        every corner. The release-phase and full-scale-step sweep is pending.
    * - T2
