@@ -147,6 +147,9 @@ it lies outside signoff/, so CI does not run it.
 | slow_cold_bcs | ss | 1.14 V | −40 C | bcs |
 | fast_hot_wcs | ff | 1.26 V | 105 C | wcs |
 
+The last record ran the short benches, the V-to-I step deck and the whole loop at vin = 0.55 V at every crossing. The
+whole loop at slow_hot stopped with 'Timestep too small', and the noise row misses at every crossing.
+
 ## Layout of the project
 
 | Path | Contents |
