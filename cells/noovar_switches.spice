@@ -6,7 +6,7 @@ xreset_or reset run_n test_open vdd vss sg13g2_or2_1
 xinvert_reset reset_n reset vdd vss sg13g2_inv_1
 
 * integrator reset, sum to vint
-xreset_n sum reset vint vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=7.52u ps=13.4u  $ about 500 ohm at 0.6 v at typical, nearly off at slow_cold, where the park branch carries the load
+xreset_n sum reset vint vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=7.52u ps=13.4u  $ about 500 ohm at 0.6 v at typical, near its threshold at slow_cold
 xreset_p sum reset_n vint vdd sg13_lv_pmos w=12u l=0.13u ng=4 ad=2.04p as=3.06p pd=15.1u ps=21.4u  $ twice the nmos for its lower mobility
 
 * dac park
