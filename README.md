@@ -35,7 +35,9 @@ The V-to-I has no differential pair. The integrator's output drives a 20 kΩ rpp
 common-gate NMOS, and a matched replica branch from vmid subtracts its current, so the tuning current is
 I0 + (vint − vmid)/R with I0 ratioed from the bias input. In test mode NMOS switches at the common-gate sources, where
 the voltage is low and constant, feed the input branch from vmid instead of vint. The trim mirror (30 + trim)/46
-follows the summation, so f0 and Kvco move together, and a clamp keeps the ring below about 280 MHz at any vint.
+follows the summation, so f0 and Kvco move together. A clamp caps the tuning current at about 2.15 times its centre
+value (250 MHz at typical after trim, vi_step deck), and a floor current of about 0.3 µA keeps the ring turning at
+the lowest vint.
 
 The integrator's Cint is 1.8 pF, which sets a near 0.45 with b near 0.46. The total loop delay, with the V-to-I's
 lag at the codes in use, is close to one sample, and at a near 0.69 the loop rang after reset and held a limit cycle
