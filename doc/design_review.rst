@@ -204,5 +204,6 @@ model, with whole-loop runs at corners that CI does not run. No limit was eased.
        71 dB. No DC row sees it.
      - serious
      - The cause is to be found with the shortest separating runs and mended in the circuit (pending). The make
-       target reproduced the case before the loop changes: 42.31 dB and a second harmonic at -42.33 dBc.
+       target reproduced the case before the loop changes (42.31 dB, a second harmonic at -42.33 dBc) and reads
+       42.58 dB and -42.59 dBc after them, so the loop's ringing is not the cause.
      - The make target ``sine``, recorded under doc/runs, and later the model of errors and noise.
