@@ -5,9 +5,10 @@ element's 10 uA. The reset switch between the summing node and vint carried all 
 at typical and 0.22 V at slow_cold (vin = 0.55 V), so every release started about seven codes high.
 
 A park branch now sources that current from vdd through an rppd resistor and a PMOS switch at the rail, where the
-switch has full overdrive. The reset switch is three times wider. A reset deck (OTA, integrator, switches and the DAC
-with its XORs low, schematic) gives vint − vcm of 10 mV at typical, 4 mV at fast_hot and 59 mV at slow_cold for
-vin = 0.55 V, and −117 to +110 mV at slow_cold over 0.35 to 0.85 V.
+switch has full overdrive. The reset switch is three times wider. In the clean CI run dc_codes read vint − vcm at
+release of 10 mV at typical, 4 mV at fast_hot and 58 mV at slow_cold for vin = 0.55 V, and −98 to +99 mV at slow_cold
+over 0.40 to 0.82 V (schematic, ring VCO extracted). The reset_level deck (`make reset_level`) gives the same
+operating point without the loop, with the V-to-I's input resistor into a fixed 0.33 V standing in for the V-to-I.
 
 What is left is the input current, up to ±50 µA over the input range, through a transmission gate whose devices sit
 near their thresholds at 0.6 V when the supply is 1.14 V at −40 C. A switch at mid-rail with full overdrive there
