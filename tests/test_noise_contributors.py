@@ -5,27 +5,13 @@ from pathlib import Path
 import pytest
 
 from noovar import spice
-from test_noise_known import BOLTZMANN, CASES, integration_lines
+from test_noise_known import BOLTZMANN, CASES, network_deck
 
 CONTRIBUTOR = re.compile(r"(?m)^contributor (\d+) (\S+) (\S+) uV")
 
 
 def ranking(folder, names):
-    deck = "\n".join([
-        "contributors of a resistor divider",
-        spice.kit_header(),
-        (CASES / "noise_divider.sp").read_text(),
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let divider_gain = v(control)",
-        "let divider_current = -i(vsignal)",
-        "print divider_gain divider_current",
-        f"set contributors = ( {' '.join(names)} )",
-        integration_lines(),
-        ".endc",
-        ".end",
-    ])
+    deck = network_deck(CASES / "noise_divider.sp", [f"set contributors = ( {' '.join(names)} )"])
     log, _ = spice.run(deck, folder, "noise")
     return log, spice.values(log), CONTRIBUTOR.findall(log)
 

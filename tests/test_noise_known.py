@@ -19,8 +19,9 @@ def integration_lines():
     return found.group(1)
 
 
-def measure(network, folder):
-    deck = "\n".join([
+def network_deck(network, before_noise=()):
+    """The noise deck's integration on a written resistor network, with its divider gain and current printed."""
+    return "\n".join([
         "input noise of a resistor network",
         spice.kit_header(),
         network.read_text(),
@@ -30,11 +31,15 @@ def measure(network, folder):
         "let divider_gain = v(control)",
         "let divider_current = -i(vsignal)",
         "print divider_gain divider_current",
+        *before_noise,
         integration_lines(),
         ".endc",
         ".end",
     ])
-    log, _ = spice.run(deck, folder, "noise")
+
+
+def measure(network, folder):
+    log, _ = spice.run(network_deck(network), folder, "noise")
     found = spice.values(log)
     for name in ("divider_gain", "divider_current", "input_noise_uvrms"):
         if name not in found:
