@@ -132,7 +132,7 @@ budget of 300 CPU minutes.
 | noise | .noise from vin to the ring control current | 3 | 12 to 13 s |
 | vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 2.5 min of wall time, start-up 73 to 114 s a corner |
 | make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | about 4 CPU min in all |
-| make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 59 min |
+| make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 59 to 61 min (commits aae9212 and 8cc5250) |
 
 ## Crossed corners
 
