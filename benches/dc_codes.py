@@ -23,9 +23,13 @@ DISCARDED, SETTLING, MEASURED = 2, 6, 64
 # then runs once more at FINE_RELTOL, which passed where the coarse one stopped (ss, 1.14 V, 105 C).
 FINE_RELTOL = "1e-4"
 
+# The loop's steps may grow to 40 ps. Against 20 ps, the mean code at typical (0.55 and 0.82 V), fast_hot (0.40 V)
+# and slow_cold (0.82 V) moved by at most one code in 64 with 30 % fewer time points.
+LOOP_STEP = "40p"
+
 
 def transient_deck(prefix, vin, vdd, vrefp, vcm, trim_code, source=None, release=RELEASE,
-                   samples=DISCARDED + SETTLING + MEASURED, reltol="1e-3"):
+                   samples=DISCARDED + SETTLING + MEASURED, reltol="1e-3", largest_step="20p"):
     saved = " ".join(f"v(b{k})" for k in range(15))
     end = release + (samples + 1) * TS
     return f"""* whole modulator at a dc input
@@ -40,7 +44,7 @@ xclockbuffer clk clockpulse clocksupply 0 sg13g2_buf_4
 vresetpulse resetpulse 0 pulse(0 {vdd} {release - 60e-12} 50p 50p 1 2)
 xresetbuffer rst_n resetpulse clocksupply 0 sg13g2_buf_1
 .save {saved} v(xdut.vint) v(xdut.sum) v(vin) v(clk) i(vsupply) i(vsupplyd) i(vreference) i(vreferencen) i(vcommon) i(vmiddle) v(ibias)
-.tran 20p {end:.6g} uic
+.tran 20p {end:.6g} 0 {largest_step} uic
 * klu gives the same vint as the default solver in less time
 .option klu
 .control
@@ -99,13 +103,14 @@ def main():
     # whole modulator
     loop_folder = folder / "loop"
     try:
-        log, seconds = spice.run(transient_deck(prefix, vin, vdd, vrefp, vcm, trimmed["code"]), loop_folder, "loop",
-                                 minutes=38)
+        log, seconds = spice.run(transient_deck(prefix, vin, vdd, vrefp, vcm, trimmed["code"], largest_step=LOOP_STEP),
+                                 loop_folder, "loop", minutes=38)
     except spice.StepError as error:
         cpu += error.cpu_s
         print(f"coarse loop run stopped ({error}), run again at reltol {FINE_RELTOL}")
         loop_folder = folder / "loop_fine"
-        log, seconds = spice.run(transient_deck(prefix, vin, vdd, vrefp, vcm, trimmed["code"], reltol=FINE_RELTOL),
+        log, seconds = spice.run(transient_deck(prefix, vin, vdd, vrefp, vcm, trimmed["code"], reltol=FINE_RELTOL,
+                                                 largest_step=LOOP_STEP),
                                  loop_folder, "loop", minutes=38)
     cpu += seconds
     print(f"loop_cpu_s = {seconds:.1f}")

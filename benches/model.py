@@ -19,10 +19,12 @@ def main():
     cpu += trimmed["cpu_s"]
     print(f"trim_code = {trimmed['code']}")
     print(f"trim_runs_with_flops = {trimmed['runs_with_flops']}")
+    print(f"trim_cpu_s = {trimmed['cpu_s']:.1f}")
 
     # tuning curve at this corner's temperature
     curve = tuning.tuning_curve(prefix, folder / "tuning", trimmed["code"])
     cpu += curve["cpu_s"]
+    print(f"tuning_cpu_s = {curve['cpu_s']:.1f}")
     if not curve["saturated"]:
         raise spice.SimulationError("a V-to-I device left saturation in the tuning sweep, so no figure is given")
     print(f"kvco_mhz_per_v = {curve['kvco_hz_per_v'] / 1e6:.2f}")
@@ -32,6 +34,7 @@ def main():
     # sampler, xor and dac edges into the integrator
     edge = edges.edges(prefix, folder / "edges")
     cpu += edge["cpu_s"]
+    print(f"edges_cpu_s = {edge['cpu_s']:.1f}")
     print(f"delay_ts = {edge['delay_ts']:.4f}")
     print(f"duty = {edge['duty']:.4f}")
     print(f"charge_rise_fc = {edge['charge_rise_c'] * 1e15:.4f}")

@@ -1,4 +1,4 @@
-"""Trim search at 27 C, then the trim range at codes 0, 31 and 16."""
+"""Trim search at 27 C, then the trim range at codes 0, 31 and 16 at the corners."""
 
 import os
 import sys
@@ -13,8 +13,11 @@ CENTRE_HZ = 125e6
 def main():
     corner = spice.corner_from_environment()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/vco_trim")) / "trim"
+
+    # a mismatch sample is judged on its centre alone, so the range codes run at the corners only
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
     try:
-        result = trim.procedure(spice.prefix(**corner), folder, corner["vdd"], extra=(0, 31, 16))
+        result = trim.procedure(spice.prefix(**corner), folder, corner["vdd"], extra=() if sample else (0, 31, 16))
     except (trim.TrimError, spice.SimulationError, ValueError) as error:
         print(f"vco_trim failed: {error}", file=sys.stderr)
         return 1
@@ -24,8 +27,11 @@ def main():
     print(f"code = {result['code']}")
     print(f"mean_code = {result['mean_code']:.4f}")
     print(f"centre_error_pct = {abs(result['frequency_hz'] - CENTRE_HZ) / CENTRE_HZ * 100:.3f}")
-    print(f"range_down_pct = {(1 - measured[0] / measured[16]) * 100:.2f}")
-    print(f"range_up_pct = {(measured[31] / measured[16] - 1) * 100:.2f}")
+    if sample:
+        print("trim range: not run in a mismatch sample")
+    else:
+        print(f"range_down_pct = {(1 - measured[0] / measured[16]) * 100:.2f}")
+        print(f"range_up_pct = {(measured[31] / measured[16] - 1) * 100:.2f}")
     print(f"cpu_s = {result['cpu_s']:.1f}")
     return 0
 

@@ -128,3 +128,19 @@ dc_codes run, the DAC line 288 to 311 s and the loop 548 to 583 s at typical and
 now carry the reset pump's ring through their reset, and on this host the same decks read 15 to 40 % more CPU than
 in the run of commit 0065c4b, so the budget is not met. Left to try: a shorter wait for the V-to-I's bias, so that
 the pumped reset is short, and one DAC line a corner in place of one an input.
+
+## Loop step and mismatch samples
+
+The whole loop's steps may now grow to 40 ps. Against 20 ps on the same decks of that CI run (typical at 0.55 and
+0.82 V, slow_cold at 0.82 V, fast_hot at 0.40 V), the codes part after a few samples, as a delta-sigma loop's codes
+do after any small change, but the mean of the 64 measured codes moved by one code in 64 or not at all, and the
+code span stayed within one. The run took 30 % fewer time points and 16 % less CPU (445.7 s against 530.5 s at
+typical and 0.82 V, both runs on this host at the same time), since each step then needs more Newton iterations.
+The same 20 ps run, repeated, gave the same 72 codes. The DAC line keeps 20 ps, since 40 ps moved its step by 0.5 %.
+
+vco_trim runs the range codes 0, 16 and 31 at the corners only. A mismatch sample is judged on its centre alone, so
+it runs the guide search and its chosen code with flops (63 to 135 s a sample at typical, against 228 to 375 s in the
+CI run of commit df74eb9).
+
+A shorter wait for the V-to-I's bias was not tried: the wait also lets the pump's rail and vint in reset settle, and
+the trim deck's operating point with flops often fails, so its runs keep the supply ramp.
