@@ -135,7 +135,8 @@ The whole loop's steps may now grow to 40 ps. Against 20 ps on the same decks of
 0.82 V, slow_cold at 0.82 V, fast_hot at 0.40 V), the codes part after a few samples, as a delta-sigma loop's codes
 do after any small change, but the mean of the 64 measured codes moved by one code in 64 or not at all, and the
 code span stayed within one. The run took 30 % fewer time points and 16 % less CPU (445.7 s against 530.5 s at
-typical and 0.82 V, both runs on this host at the same time), since each step then needs more Newton iterations.
+typical and 0.82 V on this host, the 40 ps run beside seven others, the 20 ps one beside four), since each step then
+needs more Newton iterations.
 The same 20 ps run, repeated, gave the same 72 codes. The DAC line keeps 20 ps, since 40 ps moved its step by 0.5 %.
 
 vco_trim runs the range codes 0, 16 and 31 at the corners only. A mismatch sample is judged on its centre alone, so
