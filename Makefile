@@ -38,7 +38,11 @@ signoff:
 
 # full-scale inputs at slow_cold, outside ci; results go to doc/runs/
 fullscale:
-	signoff sim $(CONFIG) dc_codes --corner slow_cold --at vin=0.35,0.85 | tee doc/runs/fullscale_slow_cold.txt
+	{ echo "Commit $(COMMIT). signoff sim $(CONFIG) dc_codes --corner slow_cold --at vin=0.35,0.85 --samples 0"; \
+	  echo "Schematic, with the ring VCO extracted."; \
+	  signoff sim $(CONFIG) dc_codes --corner slow_cold --at vin=0.35,0.85 --samples 0 -j 2 --out build/fullscale; \
+	  for vin in 0.35 0.85; do echo; echo "vin = $$vin V"; \
+	    cat build/fullscale/spec/dc_codes/slow_cold_vin_$$vin/command.log; done; } 2>&1 | tee doc/runs/fullscale_slow_cold.txt
 
 # every bench at the crossed corners of benches/crossings.toml, outside ci; the table goes to doc/runs/
 # make crossings BENCHES="ota_loop noise" runs some benches only
@@ -71,17 +75,26 @@ vco_sine:
 	grep -q '^.ends noovar_vco' build/vco_sine/noovar_vco.spice
 	VCO_NETLIST=build/vco_sine/noovar_vco.spice SIGNOFF_DIR=build/vco_sine $(PYTHON) benches/vco_sine.py
 
-# release phases and full-scale steps at three corners, outside ci (about 50 cpu minutes a corner)
+# release phases and full-scale steps at three corners, outside ci (about 50 cpu minutes a corner); each corner
+# runs its phases RELEASE_JOBS at a time, and the three corners run side by side
 RELEASE_CORNERS = typical slow_cold fast_hot
+RELEASE_PHASES = 0.1,0.6,1.1,1.6
+RELEASE_JOBS ?= 2
 release:
-	{ echo "Commit $(COMMIT). signoff sim $(CONFIG) release --corner CORNER --out build/release/CORNER"; \
+	mkdir -p build/release
+	for corner in $(RELEASE_CORNERS); do \
+	  signoff sim $(CONFIG) release --corner $$corner --at phase=$(RELEASE_PHASES) --samples 0 -j $(RELEASE_JOBS) \
+	    --out build/release/$$corner > build/release/$$corner.log 2>&1 & \
+	done; wait
+	{ echo "Commit $(COMMIT). signoff sim $(CONFIG) release --corner CORNER --at phase=$(RELEASE_PHASES) --samples 0"; \
 	  echo "Schematic, with the ring VCO extracted."; \
 	  for corner in $(RELEASE_CORNERS); do \
-	    echo; echo "$$corner"; \
-	    signoff sim $(CONFIG) release --corner $$corner --out build/release/$$corner; \
-	    cat build/release/$$corner/spec/release/$$corner/command.log; \
+	    for phase in $$(echo $(RELEASE_PHASES) | tr , ' '); do \
+	      echo; echo "$$corner, release $$phase ns after a clock edge"; \
+	      cat build/release/$$corner/spec/release/$${corner}_phase_$$phase/command.log; \
+	    done; \
 	  done; } 2>&1 | tee doc/runs/release.txt
-	test $$(grep -c '^cpu_s = ' doc/runs/release.txt) -eq $(words $(RELEASE_CORNERS))
+	test $$(grep -c '^cpu_s = ' doc/runs/release.txt) -eq $$(( $(words $(RELEASE_CORNERS)) * 4 ))
 
 clean:
 	rm -rf build
