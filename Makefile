@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/noovar.toml
 
-.PHONY: all tables test typical signoff fullscale crossings layout reset_level sine release dac_sine vco_sine clean
+.PHONY: all tables test typical signoff fullscale crossings layout reset_level local_loops sine release dac_sine vco_sine clean
 
 all: tables test
 
@@ -28,6 +28,25 @@ test:
 # vint in reset at the three corners and three inputs
 reset_level:
 	signoff sim $(CONFIG) reset_level --at vin=0.35,0.55,0.85 --samples 0 --out build/reset_level
+
+# the v-to-i's booster loops and the integrator's loop in reset at three corners, outside ci (about 15 s a run);
+# the record goes to doc/runs/
+LOOP_BENCHES = vi_loops ota_reset_loop
+LOOP_CORNERS = typical slow_cold fast_hot
+local_loops:
+	{ echo "Commit $(COMMIT). signoff sim $(CONFIG) BENCH --corner CORNER -j 1 --samples 0 --out build/local_loops/BENCH/CORNER"; \
+	  echo "Schematic, with the ring VCO extracted."; \
+	  for bench in $(LOOP_BENCHES); do for corner in $(LOOP_CORNERS); do \
+	    run=build/local_loops/$$bench/$$corner/spec/$$bench/$$corner; \
+	    echo; echo "$$bench at $$corner"; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner -j 1 --samples 0 --out build/local_loops/$$bench/$$corner; \
+	    grep -E '^(op |refused|[a-z0-9_]+ = )' $$run/run.log; \
+	    cat $$run/post.log; \
+	  done; done; } 2>&1 | tee doc/runs/local_loops.txt
+	test $$(grep -c '^cpu_s = ' doc/runs/local_loops.txt) -eq 6
+	test $$(grep -c '^booster_pm_min_deg = ' doc/runs/local_loops.txt) -eq 3
+	test $$(grep -c '^ota_reset_pm_deg = ' doc/runs/local_loops.txt) -eq 3
+	! grep -q '^refused' doc/runs/local_loops.txt
 
 # whole modulator at typical, one input
 typical:

@@ -28,14 +28,16 @@ xtest_select test_end test_open source vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as
 * signal common gate
 xsink source ibias sink_foot vss sg13_lv_nmos w=14u l=0.5u ng=14 ad=4.76p as=4.76p pd=37.52u ps=37.52u  $ 35 ua, the replica sink plus 10 ua of clamp margin
 xbooster booster_gate source vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 2 ua/um, weak inversion holds the source near 0.33 v, l = 1 for gain
-xcommon_gate drain booster_gate source vss sg13_lv_nmos w=12u l=0.26u ad=4.08p as=4.08p pd=24.7u ps=24.7u  $ 2 ua/um at most, vdsat under 0.1 v
+xcommon_gate drain common_gate_gate source vss sg13_lv_nmos w=12u l=0.26u ad=4.08p as=4.08p pd=24.7u ps=24.7u  $ 2 ua/um at most, vdsat under 0.1 v
+vbooster_probe common_gate_gate booster_gate 0  $ loop break for the booster's stability deck, 0 v in series changes nothing
 
 * replica at vmid
 xreplica_resistor vmid replica_end vss rppd w=1u l=76u b=0  $ matches the tuning resistor
 xreplica_select replica_end vdd replica_source vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ always on, as the tuning switch
 xreplica_sink replica_source ibias replica_sink_foot vss sg13_lv_nmos w=10u l=0.5u ng=10 ad=3.4p as=3.4p pd=26.8u ps=26.8u  $ 25 ua, 3 ua above the replica resistor current at fast_hot
 xreplica_booster replica_booster_gate replica_source vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ as the booster
-xreplica_common_gate replica_drain replica_booster_gate replica_source vss sg13_lv_nmos w=12u l=0.26u ad=4.08p as=4.08p pd=24.7u ps=24.7u  $ as the common gate
+xreplica_common_gate replica_drain replica_common_gate_gate replica_source vss sg13_lv_nmos w=12u l=0.26u ad=4.08p as=4.08p pd=24.7u ps=24.7u  $ as the common gate
+vreplica_booster_probe replica_common_gate_gate replica_booster_gate 0  $ as the signal branch's
 xreplica_diode replica_drain replica_drain replica_diode_top vdd sg13_lv_pmos w=20u l=0.5u ng=10 ad=6.8p as=6.8p pd=46.8u ps=46.8u  $ 4 to 16 ua, wide for a low vsg at 1.14 v
 xreplica_mirror source replica_drain replica_mirror_top vdd sg13_lv_pmos w=20u l=0.5u ng=10 ad=6.8p as=6.8p pd=46.8u ps=46.8u  $ 1:1, returns the replica current to the signal source
 

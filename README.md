@@ -126,6 +126,7 @@ Longer runs are make targets outside CI. Their output is committed under doc/run
 | `make vco_sine` | V-to-I and the extracted ring in open loop with a sine at vint; tuning bend and its HD2 in the behavioural loop | build/vco_sine |
 | `make release` | release phases 0.1 to 1.6 ns after a clock edge and full-scale input steps, three corners | doc/runs/release.txt |
 | `make reset_level` | vint with the integrator in reset, three inputs and corners | build/reset_level |
+| `make local_loops` | phase margins of the V-to-I's booster loops over common-gate currents of 26 to 1 µA, and of the integrator's loop in reset at three inputs, three corners | doc/runs/local_loops.txt |
 | `make fullscale` | dc_codes at vin = 0.35 and 0.85 V at slow_cold | doc/runs/fullscale_slow_cold.txt |
 
 Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (8 cores, one ngspice thread a
