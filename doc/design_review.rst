@@ -280,6 +280,15 @@ balance, the pump's windows, device voltages and start-up, the select switches a
        switch as a unity buffer, which about doubles its feedback factor at high frequency, and ota_loop does not
        cover that configuration.
      - minor
-     - A loop probe at the booster gate at every corner with the common-gate current swept from 26 to 1 uA, and an
-       ota_loop variant in the reset configuration (pending).
-     - New stability decks at every corner (pending).
+     - A zero-volt probe in series with the gate of each common-gate device, signal and replica, breaks the booster
+       loops, and the vi_loops deck measures them by Tian's method with the held ring VCO as load, at common-gate
+       currents of 26 to 1 uA set by vint. The least margin is 63.2 degrees at slow_cold and 8 uA, 64.8 at typical
+       and 67.0 at fast_hot. The common gate's transconductance sets the loop gain as well as the source pole, so
+       the crossing falls with the pole (309 MHz at 26 uA and 95 MHz at 1 uA at typical) and the margin rises to
+       76 to 92 degrees at 1 uA. The replica loop has 73.5 to 75.9 degrees. The ota_reset_loop deck breaks the
+       OTA's output with the integrator in reset, every XOR low and the pump's rail held at 1.15 vdd, at
+       vin = 0.35, 0.55 and 0.85 V. Its least margin is 56.4 degrees at slow_cold and 0.85 V, and 64.6 and 64.9
+       degrees at typical and fast_hot. Its crossing at typical is near 480 MHz against 330 MHz for ota_loop.
+       Every margin is above 45 degrees, so no compensation was changed.
+     - ``make local_loops`` (vi_loops and ota_reset_loop at the three corners, commit ddc1fce, schematic with the
+       ring VCO extracted), recorded under doc/runs.
