@@ -191,8 +191,10 @@ model, with whole-loop runs at corners that CI does not run. No limit was eased.
      - Each block's shortest bench and the whole loop at one input run at the crossings, outside CI. The loop at
        slow, 1.14 V, 105 C stopped at the start of a clock edge with either solver and with a filtered clock
        supply, and ran past it at reltol 1e-4, so a loop run that stops so runs once more at reltol 1e-4. It then
-       converts at vin = 0.55 V with an error of 0.060 LSB against the model and a code span of 2. Noise misses at
-       every crossing (pending).
+       converts at vin = 0.55 V with an error of 0.060 LSB against the model and a code span of 2. In the record
+       of commit 28c0632 the loop converts at every crossing (0.015 to 0.10 LSB against the model, span 1 or 2).
+       Noise misses at every crossing, vco_nonlinearity reads 13.4 % at slow_hot, and the tuning sweep gives no
+       figure at fast_hot_low, fast_hot_wcs and slow_cold_bcs (pending, with the V-to-I's range).
      - ``make crossings``, recorded under doc/runs.
    * - T6
      - In reset the switch between the summing node and vint carries the DAC's all-low current, so vint sits 0.16 V

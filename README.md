@@ -160,12 +160,20 @@ it lies outside signoff/, so CI does not run it.
 | slow_cold_bcs | ss | 1.14 V | −40 C | bcs |
 | fast_hot_wcs | ff | 1.26 V | 105 C | wcs |
 
-The last record (commit 61e7e81) ran the short benches, the V-to-I step deck and the whole loop at vin = 0.55 V at
-every crossing. The whole loop at slow_hot stopped there with 'Timestep too small' at a clock edge. A loop run that
-stops so now runs once more at reltol 1e-4, and at slow_hot it then converts with an error of 0.060 LSB against the
-model and a code span of 2 (`signoff sim benches/crossings.toml dc_codes --corner slow_hot --at vin=0.55`, commit
-76062ca). The noise row misses at every crossing. The pumped reset switch has run at the crossings in the reset_level
-deck only (doc/notes/reset_level.md), and model and vco_trim have not run there.
+The record in doc/runs/crossings.txt (`make crossings`, commit 28c0632, schematic with the ring VCO extracted) ran
+dc_codes at vin = 0.55 V, model, vco_trim, vco_startup, ota_loop, noise, reset_level and vi_step at every crossing.
+The whole loop converts at all five, with an error of 0.015 to 0.10 LSB against the model, 0.11 to 0.52 LSB against
+the nominal transfer, a code span of 1 or 2 and vint within 6.3 mV of vcm at release. Trim, start-up and the OTA's
+margin hold there too, the last at 55.1 degrees at fast_cold against its 55. The conversion_typical row, which
+belongs to the typical corner, reads 0.52 LSB at slow_hot against its 0.5.
+
+Three rows miss at the crossings, each already open at the locked corners. Noise reads 79.5 to 156.9 µV against
+60 µV. The tuning curve bends at slow_hot, where the V-to-I's fixed clamp sits at code 13.5 and its knee cuts the slope
+from 33 codes a volt at the centre to 12 above code 12.4, so vco_nonlinearity reads 13.4 %. At fast_hot_low and
+fast_hot_wcs a V-to-I device leaves saturation at the sweep's code 0.5 point, and at slow_cold_bcs the sweep stops at
+code 12.76 under a clamp at 12.4, so the model bench gives no figure there, as at fast_hot and slow_cold. At
+fast_hot_low the clamp lets the ring reach 316 MHz, past the fold, where it reads code 11.0. The V-to-I's clamp and
+range (signoff/pending) are the cause of all of these but noise.
 
 ## Layout of the project
 
