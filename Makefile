@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/noovar.toml
 
-.PHONY: all tables test typical signoff fullscale crossings layout reset_level local_loops sine release dac_sine vco_sine clean
+.PHONY: all tables test typical signoff fullscale crossings layout reset_level local_loops sine release dac_sine vco_sine flop_sampler clean
 
 all: tables test
 
@@ -93,6 +93,14 @@ vco_sine:
 	  build/vco_sine/extraction/spec/vco_startup/typical/cells.spice > build/vco_sine/noovar_vco.spice
 	grep -q '^.ends noovar_vco' build/vco_sine/noovar_vco.spice
 	VCO_NETLIST=build/vco_sine/noovar_vco.spice SIGNOFF_DIR=build/vco_sine $(PYTHON) benches/vco_sine.py
+
+# the real sampler counting the trimmed ring for 512 cycles at typical, outside ci (about an hour of cpu)
+flop_sampler:
+	{ echo "Commit $(COMMIT). signoff sim $(CONFIG) flop_sampler --corner typical --samples 0"; \
+	  echo "Schematic, with the ring VCO extracted."; \
+	  signoff sim $(CONFIG) flop_sampler --corner typical --samples 0 -j 1 --out build/flop_sampler; \
+	  cat build/flop_sampler/spec/flop_sampler/typical/command.log; } 2>&1 | tee doc/runs/flop_sampler_512.txt
+	grep -q '^difference_counts = ' doc/runs/flop_sampler_512.txt
 
 # release phases and full-scale steps at three corners, outside ci (about 50 cpu minutes a corner); each corner
 # runs its phases RELEASE_JOBS at a time, and the three corners run side by side

@@ -124,6 +124,7 @@ Longer runs are make targets outside CI. Their output is committed under doc/run
 | `make sine` | the whole modulator at typical with a −3 dBFS sine at 2.93 MHz, 512 coherent samples, SNDR and HD2 over 8 MHz | doc/runs/sine_typical.txt |
 | `make dac_sine` | sampler, XORs and DAC into the integrator, driven by one tone period of the sine record's codes; charge a double flip and the HD2 it gives in the loop | build/dac_sine |
 | `make vco_sine` | V-to-I and the extracted ring in open loop with a sine at vint; tuning bend and its HD2 in the behavioural loop | build/vco_sine |
+| `make flop_sampler` | trimmed ring in open-loop test mode read by the real sampler for 512 cycles at typical; counted against computed mean code | doc/runs/flop_sampler_512.txt |
 | `make release` | release phases 0.1 to 1.6 ns after a clock edge and full-scale input steps, three corners | doc/runs/release.txt |
 | `make reset_level` | vint with the integrator in reset, three inputs and corners | build/reset_level |
 | `make local_loops` | phase margins of the V-to-I's booster loops over common-gate currents of 26 to 1 µA, and of the integrator's loop in reset at three inputs, three corners | doc/runs/local_loops.txt |
