@@ -109,11 +109,12 @@ RELEASE_PHASES = 0.1,0.6,1.1,1.6
 RELEASE_JOBS ?= 2
 release:
 	mkdir -p build/release
+	echo "$(COMMIT)" > build/release/commit
 	for corner in $(RELEASE_CORNERS); do \
 	  signoff sim $(CONFIG) release --corner $$corner --at phase=$(RELEASE_PHASES) --samples 0 -j $(RELEASE_JOBS) \
 	    --out build/release/$$corner > build/release/$$corner.log 2>&1 & \
 	done; wait
-	{ echo "Commit $(COMMIT). signoff sim $(CONFIG) release --corner CORNER --at phase=$(RELEASE_PHASES) --samples 0"; \
+	{ echo "Commit $$(cat build/release/commit). signoff sim $(CONFIG) release --corner CORNER --at phase=$(RELEASE_PHASES) --samples 0"; \
 	  echo "Schematic, with the ring VCO extracted."; \
 	  for corner in $(RELEASE_CORNERS); do \
 	    for phase in $$(echo $(RELEASE_PHASES) | tr , ' '); do \

@@ -159,7 +159,11 @@ model, with whole-loop runs at corners that CI does not run. No limit was eased.
        was taken back (doc/notes/vi_tracking_clamp_loop.md). A clamp that tracks the ring is still needed, after
        the lag of T2 (pending).
      - The model bench's tuning sweep over codes 0.5 to 14.5 and the clamp frequency in the V-to-I step deck at
-       every corner. The release-phase and full-scale-step sweep is pending.
+       every corner. ``make release`` (doc/runs/release.txt, runs of commit 55eddaa, schematic with the ring VCO
+       extracted) released at 0.1 to 1.6 ns after an edge and stepped between 0.35 and 0.85 V at three corners: no
+       part ended at the fold, and only fast_hot passed it, for two samples after the step back to 0.35 V. At
+       fast_hot the loop rings at 0.35 V and several parts had not settled ten samples in (review case C1).
+       ``make fullscale`` converts at 0.35 and 0.85 V at slow_cold (codes 12.94 and 2.42, spans 2 and 1).
    * - T2
      - The trim diode's node and ictl carry the tuning current itself, so their pole falls from about 300 MHz at
        mid-code to 70 MHz near code 1, and the tuning current reaches zero near vint = 0.45 V. The loop delay is
