@@ -59,7 +59,7 @@ the integrator in reset and ties the tuning input to vmid.
 
 `make release` (doc/runs/release.txt) releases the loop at four phases of the clock and then steps the input from
 0.35 to 0.85 V and back, at three corners. No part ends at the clamp's fold. At fast_hot the ring passes the fold for
-two samples after the step back to 0.35 V and the loop rings there, with codes between 9 and 15, so several parts
+two samples after the step back to 0.35 V and the loop rings there, with codes between 8 and 15, so several parts
 had not settled ten samples in. `make fullscale` runs dc_codes at 0.35 and 0.85 V at slow_cold, where the loop
 reads 12.94 and 2.42 with code spans of 2 and 1 (doc/runs/fullscale_slow_cold.txt). Both records are from the
 schematic with the ring VCO extracted.
