@@ -43,7 +43,7 @@ vclockpulse clockpulse 0 pulse(0 {vdd} {FIRST_EDGE - 60e-12} 50p 50p {TS / 2 - 5
 xclockbuffer clk clockpulse clocksupply 0 sg13g2_buf_4
 vresetpulse resetpulse 0 pulse(0 {vdd} {release - 60e-12} 50p 50p 1 2)
 xresetbuffer rst_n resetpulse clocksupply 0 sg13g2_buf_1
-.save {saved} v(xdut.vint) v(xdut.sum) v(vin) v(clk) i(vsupply) i(vsupplyd) i(vreference) i(vreferencen) i(vcommon) i(vmiddle) v(ibias)
+.save {saved} v(xdut.vint) v(xdut.sum) v(vin) v(clk) i(vsupply) i(vsupplyd) i(vreference) i(vreferencen) i(vcommon) i(vmiddle) v(ibias) v(xdut.run)
 .tran 20p {end:.6g} 0 {largest_step} uic
 * klu gives the same vint as the default solver in less time
 .option klu
@@ -51,7 +51,7 @@ xresetbuffer rst_n resetpulse clocksupply 0 sg13g2_buf_1
 * a looser reltol moved the dac line by 0.01 of a step and runs three times faster
 option reltol={reltol} method=gear
 run
-wrdata codes.txt {saved} v(xdut.vint) v(xdut.sum) v(vin) i(vsupply) i(vsupplyd) i(vreference) i(vcommon) i(vmiddle) v(ibias)
+wrdata codes.txt {saved} v(xdut.vint) v(xdut.sum) v(vin) i(vsupply) i(vsupplyd) i(vreference) i(vcommon) i(vmiddle) v(ibias) v(xdut.run)
 .endc
 """
 
@@ -67,8 +67,8 @@ def clock_edges(release, count):
 
 def read_record(path):
     rows = np.array(spice.read_table(path))
-    if rows.ndim != 2 or rows.shape[1] != 2 * 24:
-        raise codes.MeasurementError(f"{path} does not hold the 24 saved signals")
+    if rows.ndim != 2 or rows.shape[1] != 2 * 25:
+        raise codes.MeasurementError(f"{path} does not hold the 25 saved signals")
     return rows[:, 0], rows[:, 1::2]
 
 
@@ -134,8 +134,9 @@ def main():
     input_current = (vin - codes.time_average(time, vpin, start, stop)) / 1e3
     analog = supply + sampler + reference + common + bias
 
-    # release: vint as rst_n rises, then the mean of vint over each sample
-    release_offset = settling.value_at(time, vint, RELEASE) - vcm
+    # release: vint as run rises and the reset switch opens, then the mean of vint over each sample
+    opening = settling.first_rise(time, signals[:, 24], vdd / 2, RELEASE)
+    release_offset = settling.value_at(time, vint, opening) - vcm
     vint_means = settling.sample_means(time, vint, np.append(edges_at, edges_at[-1] + TS))
     settle = settling.settle_samples(vint_means, DISCARDED + SETTLING)
     radius, period = settling.pole_radius(vint_means[DISCARDED:])
@@ -150,6 +151,7 @@ def main():
     print(f"sum_shift_mv = {sum_shift * 1e3:.4f}")
     print(f"input_current_ua = {input_current * 1e6:.4f}")
     print(f"model_input_current_ua = {parameters['input_current_a'] * 1e6:.4f}")
+    print(f"switch_opens_ns = {opening * 1e9:.3f}")
     print(f"vint_release_mv = {release_offset * 1e3:.2f}")
     print(f"settle_samples = {settle}")
     print(f"pole_radius = {radius:.3f}")

@@ -60,7 +60,7 @@ xdac x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 sum vrefp 0 noovar_dac
 * switches with the loop running
 vrun run 0 {vdd}
 vtest test_open 0 0
-xswitches sum vint run test_open vdd 0 noovar_switches
+xswitches sum vint run run test_open vdd 0 noovar_switches
 
 * v-to-i at the mid trim code into the ring
 * The ring is held in reset with nodesets at its reset levels. A free ring has only its metastable point, on which

@@ -52,7 +52,7 @@ xdac x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 sum vrefp 0 noovar_dac
 * switches in reset, rail held at its pumped level
 vrun run 0 0
 vtest test_open 0 0
-xswitches sum vint run test_open vdd 0 noovar_switches
+xswitches sum vint run run test_open vdd 0 noovar_switches
 vboost xswitches.boost 0 {boost}
 * the ring sits at its metastable point, which the held rail keeps out of the loop
 .nodeset v(xswitches.ring0)={vdd/2} v(xswitches.ring1)={vdd/2} v(xswitches.ring2)={vdd/2} v(xswitches.ring3)={vdd/2}

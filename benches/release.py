@@ -124,7 +124,8 @@ def one_release(prefix, folder, phase_ns, vdd, vrefp, vcm, trim_code):
     samples = codes.sample_codes(time, list(signals[:, :STAGES].T), instants, vdd / 2)
     rows = (bits > vdd / 2).astype(int)
     vint = signals[:, 15]
-    found = {"codes": samples, "vint_release_v": settling.value_at(time, vint, release) - vcm, "cpu_s": seconds}
+    opening = settling.first_rise(time, signals[:, 24], vdd / 2, release)
+    found = {"codes": samples, "vint_release_v": settling.value_at(time, vint, opening) - vcm, "cpu_s": seconds}
     means = settling.sample_means(time, vint, np.append(edges_at, edges_at[-1] + TS))
     flags = fold_flags(rows)
     for index, name in enumerate(SEGMENTS):

@@ -17,7 +17,7 @@ xrc vin sum vint 0 noovar_rc
 xota sum vcm vint iota vdd 0 noovar_ota
 vrun run 0 0
 vtest test_open 0 0
-xswitches sum vint run test_open vdd 0 noovar_switches
+xswitches sum vint run run test_open vdd 0 noovar_switches
 xwsum sum 0 cparasitic c=25f
 xwvint vint 0 cparasitic c=15f
 

@@ -6,7 +6,7 @@ xbias ibias iota ivi vdd vss noovar_bias
 * integrator
 xrc vin sum vint vss noovar_rc
 xota sum vcm vint iota vdd vss noovar_ota
-xswitches sum vint run test_open vdd vss noovar_switches
+xswitches sum vint run rst_n test_open vdd vss noovar_switches
 
 * quantizer
 xvi vint vmid test_open trim0 trim1 trim2 trim3 trim4 ictl ivi vdd vss noovar_vi

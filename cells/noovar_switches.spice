@@ -1,4 +1,4 @@
-.subckt noovar_switches sum vint run test_open vdd vss
+.subckt noovar_switches sum vint run rst_n test_open vdd vss
 
 * mode decode
 xinvert_run run_n run vdd vss sg13g2_inv_1
@@ -44,9 +44,11 @@ xkeeper boost reset vdd boost sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1
 xrest pump reset vdd boost sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ holds the pump node at vdd out of reset, as the keeper holds the rail
 
 * dac park
-* In reset every xor is low, so the elements sink about 80 ua from the summing node, which the reset switch would
-* carry at a drop of 0.1 to 0.25 v. This branch sources that current from vdd, as the elements would at mid-code.
-xpark_switch park reset_n vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ full overdrive at the rail, about 150 ohm
+* While rst_n is low the ranks are cleared and every xor is low, so the elements sink about 80 ua from the summing
+* node, which the reset switch would carry at a drop of 0.1 to 0.25 v. This branch sources that current from vdd, as
+* the elements would at mid-code. It follows rst_n and not the switch, since the flops run for two edges before the
+* switch opens and in test mode, and the xors then draw about the mid-code current themselves.
+xpark_switch park rst_n vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ full overdrive at the rail, about 150 ohm
 xpark park sum vss rppd w=1u l=31u b=0  $ 8.2 kohm, 72 ua at vcm, the all-low element current less the fixed element's
 
 * wire loads

@@ -62,7 +62,7 @@ xbias ibias iota ivi vdd 0 noovar_bias
 rivi ivi 0 10k
 xrc vin sum vint 0 noovar_rc
 xota sum vcm vint iota vdd 0 noovar_ota
-xswitches sum vint run test_open vdd 0 noovar_switches
+xswitches sum vint run run test_open vdd 0 noovar_switches
 {xors}
 xdac {elements} sum vrefp 0 noovar_dac
 .op

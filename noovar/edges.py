@@ -174,7 +174,7 @@ vprobe dac_sum sum 0
 xbias ibias iota ivi vdd 0 noovar_bias
 xota sum vcm vint iota vdd 0 noovar_ota
 xrc vin sum vint 0 noovar_rc
-xswitches sum vint run test_open vdd 0 noovar_switches
+xswitches sum vint run rst_n test_open vdd 0 noovar_switches
 rivi ivi 0 10k
 
 * klu gives the same waveforms as the default solver in less time

@@ -15,6 +15,18 @@ def value_at(time, signal, instant):
     return float(np.interp(instant, time, np.asarray(signal, dtype=float)))
 
 
+def first_rise(time, signal, level, after):
+    """The first instant after a given one at which the signal rises through level, interpolated."""
+    time = _check(time, signal)
+    signal = np.asarray(signal, dtype=float)
+    rising = np.nonzero((signal[:-1] < level) & (signal[1:] >= level) & (time[1:] > after))[0]
+    if len(rising) == 0:
+        raise MeasurementError(f"the signal does not rise through {level} V after {after * 1e9:.3f} ns")
+    k = rising[0]
+    instant = time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
+    return float(max(instant, after))
+
+
 def sample_means(time, signal, edges):
     """Mean of the signal over each clock period, from one edge to the next."""
     edges = np.asarray(edges, dtype=float)

@@ -79,3 +79,19 @@ def test_sample_means_and_value_at():
         settling.value_at(time, signal, 5e-9)
     with pytest.raises(MeasurementError):
         settling.sample_means(time, signal, [2e-9, 1e-9])
+
+
+def test_first_rise_finds_the_rising_edge_after_the_instant():
+    time = np.linspace(0, 10e-9, 1001)
+    signal = np.where((time > 2e-9) & (time < 4e-9), 1.2, 0.0) + np.where(time > 6.05e-9, 1.2, 0.0)
+    assert settling.first_rise(time, signal, 0.6, 0) == pytest.approx(2e-9, abs=1e-11)
+    assert settling.first_rise(time, signal, 0.6, 3e-9) == pytest.approx(6.05e-9, abs=1e-11)
+
+
+def test_first_rise_ignores_falling_edges():
+    time = np.linspace(0, 10e-9, 1001)
+    signal = np.where(time < 5e-9, 1.2, 0.0)
+    with pytest.raises(MeasurementError):
+        settling.first_rise(time, signal, 0.6, 0)
+    with pytest.raises(MeasurementError):
+        settling.first_rise(time[:5], signal, 0.6, 0)
