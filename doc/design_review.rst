@@ -209,8 +209,8 @@ model, with whole-loop runs at corners that CI does not run. No limit was eased.
        0.6 V with 1.14 V at -40 C (about 190 ohm), where the transmission gate before it gave up to 99 mV. The
        reset_level deck reads vint within 13 mV of vcm at every corner and crossing over vin = 0.35 to 0.85 V
        (schematic). Review case C3 below refines the instant at which it is read.
-     - The reset_level deck at every corner and crossing; dc_codes prints vint at release (-8.0 to +8.1 mV over the
-       corners and inputs in the closing CI run).
+     - The reset_level deck at every corner and crossing; dc_codes prints vint at release, read as run rises since
+       review case C3.
    * - T7
      - A transistor sine at typical (-3 dBFS, 2.93 MHz, 512-sample coherent record) gave about 42 dB of in-band
        SNDR, almost all of it a second harmonic, where an ideal-element loop with the same a, b and delay gives
@@ -277,9 +277,12 @@ balance, the pump's windows, device voltages and start-up, the select switches a
        +5 to +6 mV on Cint, so at slow_cold and 0.85 V vint opens near -17 mV. With test_open high the park branch
        is on while the XORs toggle, and leaving test mode starts about 21 mV low there.
      - minor
-     - Read vint as the switch opens and take the mean of the first sample; enable the park branch only while
-       rst_n is low (pending).
-     - dc_codes at the switch's opening; the reset_level deck with test_open high; ``make release``.
+     - The park branch follows rst_n, so it is off once the flops run and in test mode. dc_codes and the release
+       bench read vint as run rises, a few gate delays before the switch opens, and dc_codes prints that instant.
+       At slow_cold and 0.85 V vint then opens 10.1 mV low, from the input current through the switch in the two
+       samples before it opens (signoff sim dc_codes, commit 9cfed6d, schematic with the ring VCO extracted). The
+       mean of the first sample is not used, since the integration inside it would hide the level.
+     - dc_codes at every corner and input. The reset_level deck with test_open high has not been run (pending).
    * - C4
      - Two feedback loops have no stability check. The boosted common gates' source pole moves from about 1.5 GHz
        at 26 uA to 240 MHz at 2 uA, about 60 to 65 degrees of margin by hand. In reset the OTA drives the pumped
