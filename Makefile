@@ -27,7 +27,7 @@ test:
 
 # vint in reset at the three corners and three inputs
 reset_level:
-	signoff sim $(CONFIG) reset_level --at vin=0.35,0.55,0.85 --samples 0 --out build/reset_level
+	signoff sim $(CONFIG) reset_level --at vin=0.35,0.55,0.85 --at test=0,1 --samples 0 --out build/reset_level
 
 # the v-to-i's booster loops and the integrator's loop in reset at three corners, outside ci (about 15 s a run);
 # the record goes to doc/runs/

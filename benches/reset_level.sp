@@ -1,6 +1,7 @@
-* integrator reset level with the dac's xors held low
+* integrator reset level with the dac's xors held low, or in test mode with seven of them high
 
 .param vin=0.55
+.param test=0
 
 * supplies and references, ramped as in the whole-loop runs
 vsupply vdd 0 pwl(0 0 1n {vdd})
@@ -11,24 +12,25 @@ ibench ibias 0 pwl(0 0 1n 20u)
 vsource source 0 pwl(0 0 1n {vin})
 rsource source vin 1k
 
-* integrator held in reset
+* integrator held in reset, or by test_open with the flops running
 xbias ibias iota ivi vdd 0 noovar_bias
 xrc vin sum vint 0 noovar_rc
 xota sum vcm vint iota vdd 0 noovar_ota
-vrun run 0 0
-vtest test_open 0 0
+vrun run 0 pwl(0 0 1n {test * vdd})
+vtest test_open 0 pwl(0 0 1n {test * vdd})
 xswitches sum vint run run test_open vdd 0 noovar_switches
 xwsum sum 0 cparasitic c=25f
 xwvint vint 0 cparasitic c=15f
 
-* dac with every xor low, as the cleared sampler leaves it
-xbit0 x0 vrefn vrefn vrefp vrefn sg13g2_xor2_1
-xbit1 x1 vrefn vrefn vrefp vrefn sg13g2_xor2_1
-xbit2 x2 vrefn vrefn vrefp vrefn sg13g2_xor2_1
-xbit3 x3 vrefn vrefn vrefp vrefn sg13g2_xor2_1
-xbit4 x4 vrefn vrefn vrefp vrefn sg13g2_xor2_1
-xbit5 x5 vrefn vrefn vrefp vrefn sg13g2_xor2_1
-xbit6 x6 vrefn vrefn vrefp vrefn sg13g2_xor2_1
+* dac with every xor low, as the cleared sampler leaves it; in test mode the ring sits near code 7.5
+vtestbits test_bits 0 pwl(0 0 1n {test * vrefp})
+xbit0 x0 test_bits vrefn vrefp vrefn sg13g2_xor2_1
+xbit1 x1 test_bits vrefn vrefp vrefn sg13g2_xor2_1
+xbit2 x2 test_bits vrefn vrefp vrefn sg13g2_xor2_1
+xbit3 x3 test_bits vrefn vrefp vrefn sg13g2_xor2_1
+xbit4 x4 test_bits vrefn vrefp vrefn sg13g2_xor2_1
+xbit5 x5 test_bits vrefn vrefp vrefn sg13g2_xor2_1
+xbit6 x6 test_bits vrefn vrefp vrefn sg13g2_xor2_1
 xbit7 x7 vrefn vrefn vrefp vrefn sg13g2_xor2_1
 xbit8 x8 vrefn vrefn vrefp vrefn sg13g2_xor2_1
 xbit9 x9 vrefn vrefn vrefp vrefn sg13g2_xor2_1

@@ -127,3 +127,14 @@ layout yet.
 The figures above come from commit 93fc535. The keeper that later holds the pump node out of reset
 (doc/notes/reset_pump_operating_point.md) left the deck at slow_cold at +10.5 and −8.3 mV for vin = 0.35 and 0.85 V
 (`signoff sim`, commit df74eb9, schematic).
+
+## Park branch on rst_n
+
+The park branch first followed the switch, which opens at the second clock edge after rst_n rises. In those two
+samples the flops run and the XORs read about 7, so the elements draw almost nothing, and the park branch's 59 µA
+at slow_cold went through the switch and moved vint by -11 to -14 mV. In test mode it stayed on while the XORs
+toggled, and vint sat about 21 mV low at slow_cold and 0.85 V (estimates of the review of the later changes, case
+C3). It now follows rst_n. dc_codes reads vint as run rises, a few gate delays before the switch opens, and at
+slow_cold and 0.85 V it reads -10.1 mV there, from the input current through the switch (signoff sim dc_codes,
+commit 9cfed6d). The reset_level deck with test = 1 holds test_open high with seven XORs high and reads +7.7, +0.0
+and -10.8 mV at 0.35, 0.55 and 0.85 V at slow_cold. Both figures are from the schematic with the ring VCO extracted.
