@@ -283,7 +283,7 @@ balance, the pump's windows, device voltages and start-up, the select switches a
        samples before it opens (signoff sim dc_codes, commit 9cfed6d, schematic with the ring VCO extracted). The
        mean of the first sample is not used, since the integration inside it would hide the level.
      - dc_codes at every corner and input; the reset_level deck in test mode (test = 1, seven XORs high), where
-       vint sits +7.7, +0.0 and -10.8 mV from vcm at 0.35, 0.55 and 0.85 V at slow_cold (commit 9cfed6d).
+       vint sits +7.7, +0.0 and -10.8 mV from vcm at 0.35, 0.55 and 0.85 V at slow_cold (commit 3f223ee).
    * - C4
      - Two feedback loops have no stability check. The boosted common gates' source pole moves from about 1.5 GHz
        at 26 uA to 240 MHz at 2 uA, about 60 to 65 degrees of margin by hand. In reset the OTA drives the pumped
