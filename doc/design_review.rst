@@ -173,9 +173,9 @@ model, with whole-loop runs at corners that CI does not run. No limit was eased.
      - Cint is 1.8 pF, so a is near 0.45 for a total delay near one sample, and the loop settles within the
        discarded samples at every corner and input. The V-to-I's delay still follows the code (1.1 to 4.8 ns from
        code 1 to 14) and needs mirror nodes that carry a current that does not follow the code (pending).
-     - loop_stability (dc_codes.code_span, 1 to 4 over the corners and inputs in the closing CI run); dc_codes prints
-       the samples to settle after reset and the pole radius fitted to vint (0.29 to 0.84 in that run); the vi_step
-       deck at codes 1, 2.5, 7.5 and 14.
+     - loop_stability (dc_codes.code_span, 1 to 4 over the corners and inputs in the closing CI run of commit
+       4881749); dc_codes prints the samples to settle after reset and the pole radius fitted to vint (0.17 to 0.73
+       in that run, 0.29 to 0.84 in the run of commit df74eb9); the vi_step deck at codes 1, 2.5, 7.5 and 14.
    * - T3
      - The noise row reads 82 uV at typical against 60 uV, with the integrator side at about 48 uV, because every
        current source between vint and the ring adds about as much as the tuning resistor.

@@ -53,8 +53,9 @@ the integrator in reset until the second clock edge after rst_n rises, so a rele
 let the DAC charge Cint with every element low. In reset every XOR is low, and a park branch (an rppd resistor from
 vdd through a PMOS switch at the rail) supplies the elements' all-low current, so the reset switch does not carry it.
 The reset switch is an NMOS whose gate comes from a rail pumped about 0.2 vdd above vdd by a ring that runs only in
-reset, so it still conducts at 0.6 V with 1.14 V at −40 C, and vint starts within 8.1 mV of vcm over the corners and
-inputs of the closing CI run (dc_codes, schematic, ring VCO extracted). test_open holds
+reset, so it still conducts at 0.6 V with 1.14 V at −40 C. The park branch follows rst_n, so it is off once the flops
+run and in test mode. Read as run rises, a few gate delays before the switch opens, vint lies within 9.0 mV of vcm
+over the corners and inputs of the closing CI run (dc_codes, schematic, ring VCO extracted). test_open holds
 the integrator in reset and ties the tuning input to vmid.
 
 `make release` (doc/runs/release.txt) releases the loop at four phases of the clock and then steps the input from
@@ -76,22 +77,21 @@ simulates its extracted netlist, so every figure below that involves the ring us
 
 The ring VCO's figures come from its extracted layout (Magic, capacitance only), and every other block is simulated
 from its schematic with junction areas and estimated wire loads. The figures were made by `signoff run` in a clean CI
-run of `.ci/run` on a fresh clone (commit "Reset pump node held at vdd out of reset, nodesets at the stopped ring in
-the loop-gain and noise decks; CPU of the CI run in pending"). `signoff run` holds each figure to the specification's
+run of `.ci/run` on a fresh clone (commit 4881749, "C3 figures name their commit"). `signoff run` holds each figure to the specification's
 limit and writes its table to `build/signoff/noovar/spec/table.md`. What is not met yet stands in `signoff/pending`.
 
 | Row | Limit | Typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| mean code against 7.5 − 20/V (vin − 0.6 V), vin 0.40, 0.55, 0.68, 0.82 V | ≤ 0.5 LSB at typical, ≤ 1 LSB | 0.02 to 0.03 LSB | 0.04 to 0.39 LSB | 0.01 to 0.41 LSB | dc_codes |
-| mean code against the model's | ≤ 0.3 LSB | 0.02 to 0.05 LSB | 0.03 to 0.10 LSB | 0.01 to 0.12 LSB | dc_codes |
-| span of the 64 measured codes | ≤ 4 LSB | 1 to 2 | 1 | 2 to 4 | dc_codes |
-| vint at release, against vcm | (about 20 mV) | -2.8 to +4.7 mV | -8.0 to +8.1 mV | +1.7 to +7.1 mV | dc_codes |
-| pole radius fitted to vint after release | (0.8) | 0.29 to 0.54 | 0.30 to 0.56 | 0.53 to 0.84 | dc_codes |
-| analog power without the decimator | (4.5 mW with it) | 1.85 to 2.56 mW, sampler 0.66 to 1.00 mW | 1.65 to 2.37 mW | 2.11 to 2.85 mW | dc_codes |
+| mean code against 7.5 − 20/V (vin − 0.6 V), vin 0.40, 0.55, 0.68, 0.82 V | ≤ 0.5 LSB at typical, ≤ 1 LSB | 0.01 to 0.06 LSB | 0.02 to 0.44 LSB | 0.01 to 0.41 LSB | dc_codes |
+| mean code against the model's | ≤ 0.3 LSB | 0.00 to 0.08 LSB | 0.00 to 0.08 LSB | 0.01 to 0.12 LSB | dc_codes |
+| span of the 64 measured codes | ≤ 4 LSB | 1 to 2 | 1 to 2 | 2 to 4 | dc_codes |
+| vint as the reset switch opens, against vcm | (about 20 mV) | -4.9 to +2.7 mV | -9.0 to +5.7 mV | -2.9 to +3.0 mV | dc_codes |
+| pole radius fitted to vint after release | (0.8) | 0.17 to 0.62 | 0.37 to 0.54 | 0.64 to 0.73 | dc_codes |
+| analog power without the decimator | (4.5 mW with it) | 1.85 to 2.57 mW, sampler 0.66 to 1.00 mW | 1.65 to 2.38 mW | 2.11 to 2.85 mW | dc_codes |
 | VCO centre after trim (at 27 C) | ≤ 2 % | 0.574 % (code 13) | 0.185 % (code 24) | 1.202 % (code 7) | vco_trim |
 | trim range down / up (at 27 C) | ≥ 25 % each | 34.5 / 30.3 % | 34.0 / 29.3 % | 35.9 / 32.4 % | vco_trim |
 | VCO centre after trim, five mismatch samples | ≤ 2 % | 0.20 to 1.32 % | | | vco_trim |
-| VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 2.22 % | no figure, the sweep reaches code 12.96 | no figure, a V-to-I device leaves saturation at code 0.5 | model |
+| VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 2.21 % | no figure, the sweep reaches code 12.96 | no figure, a V-to-I device leaves saturation at code 0.5 | model |
 | ring start-up from reset, in the modulator | ≤ 20 ns | 0.33 ns | 10.98 ns | 0.25 ns | vco_startup |
 | ring start-up from reset, VCO alone | ≤ 20 ns | | 0.45 ns at the worst corner | | vco.toml |
 | integrator loop phase margin | ≥ 55° | 61.7° | 59.8° (69.1° at 105 C) | 61.1° | ota_loop |
@@ -137,20 +137,20 @@ Longer runs are make targets outside CI. Their output is committed under doc/run
 | `make local_loops` | phase margins of the V-to-I's booster loops over common-gate currents of 26 to 1 µA, and of the integrator's loop in reset at three inputs, three corners | doc/runs/local_loops.txt |
 | `make fullscale` | dc_codes at vin = 0.35 and 0.85 V at slow_cold | doc/runs/fullscale_slow_cold.txt |
 
-Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (8 cores, one ngspice thread a
-run, nothing else running). That run took 336.7 CPU minutes and 51 minutes of wall time in all, over the budget of
-300 CPU minutes (signoff/pending). The same decks read 15 to 40 % more CPU than in the run before on this host.
+Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit 4881749, 8 cores, one
+ngspice thread a run, nothing else running). That run took 290.7 CPU minutes and 43 minutes of wall time in all,
+within the budget of 300 CPU minutes. The host's speed moves the same decks by 10 to 40 % from one run to the next.
 
 | Bench | What it simulates | Runs | CPU a run |
 |---|---|---|---|
-| dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 15.0 to 17.9 min |
-| model | trim search, tuning curve with flop loads, edge deck, mismatch spreads in samples | 8 | 10.1 to 13.4 min |
-| vco_trim | trim search, then the chosen code and codes 0, 16 and 31 with flop loads | 8 | 3.8 to 6.2 min |
-| vco_startup | ring from reset release | 3 | 1.2 to 2.0 min |
-| ota_loop | loop gain with the integrator's loads | 4 | 11 to 17 s |
-| noise | .noise from vin to the ring control current | 3 | 8 to 11 s |
-| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 2.5 min of wall time, start-up 85 to 127 s a corner |
-| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | about 4 CPU min in all |
+| dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 14.7 to 16.1 min (loop 9.0 to 10.3, DAC line 4.7 to 5.2) |
+| model | trim search, tuning curve with flop loads, edge deck, mismatch spreads in samples | 8 | 9.0 to 10.7 min, 6.6 min at slow_cold and fast_hot, where the sweep gives no figure |
+| vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 3.9 to 5.0 min at the corners, 1.3 to 2.6 min a mismatch sample |
+| vco_startup | ring from reset release | 3 | 1.1 to 1.6 min |
+| ota_loop | loop gain with the integrator's loads | 4 | 10 to 21 s |
+| noise | .noise from vin to the ring control current | 3 | 6 to 11 s |
+| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 1.5 min of wall time, start-up 60 to 73 s a corner |
+| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 2.6 CPU min, sampler 2.3 CPU min, gm/ID not timed |
 | make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 59 to 61 min (commits aae9212 and 8cc5250) |
 
 ## Crossed corners

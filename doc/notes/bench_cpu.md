@@ -145,3 +145,12 @@ CI run of commit df74eb9).
 
 A shorter wait for the V-to-I's bias was not tried: the wait also lets the pump's rail and vint in reset settle, and
 the trim deck's operating point with flops often fails, so its runs keep the supply ramp.
+
+## Closing CI run within budget
+
+The clean CI run of commit 4881749 took 290.7 CPU minutes and 43 minutes of wall time on 8 cores, within the 300
+CPU-minute budget. dc_codes took 14.7 to 16.1 minutes a run (loop 9.0 to 10.3, DAC line 4.7 to 5.2, trim 0.4 to 0.8),
+the model bench 9.0 to 10.7 (6.6 at slow_cold and fast_hot, where the sweep stops before the edge deck), and
+vco_trim 3.9 to 5.0 at the corners and 1.3 to 2.6 in a mismatch sample. Beside seven other runs the loop with 40 ps
+steps took 540 to 617 s, against 548 to 700 s with 20 ps in the run of commit df74eb9, so the step saves less in CI
+than alone on the host. The model bench (budget 8 minutes) and the loop remain the largest costs.
