@@ -29,6 +29,8 @@ def sampler_deck(prefix, vdd, trim_code, vrefp=1.2):
     phases = " ".join(f"p{k}" for k in range(STAGES))
     bits = " ".join(f"x{k}" for k in range(STAGES))
     buffered = " ".join(f"b{k}" for k in range(STAGES))
+    # The xors see the bit buffers but not the dac, so their edges are a little early. The bits are read at the
+    # buffers three quarters of a period after the edge, far from either.
     loads = "\n".join(f"cbit{k} b{k} 0 5f" for k in range(STAGES))
     saved = " ".join(f"v(b{k})" for k in range(STAGES)) + " " + " ".join(f"v(p{k})" for k in range(STAGES))
     return text + f"""

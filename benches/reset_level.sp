@@ -22,7 +22,8 @@ xswitches sum vint run run test_open vdd 0 noovar_switches
 xwsum sum 0 cparasitic c=25f
 xwvint vint 0 cparasitic c=15f
 
-* dac with every xor low, as the cleared sampler leaves it; in test mode the ring sits near code 7.5
+* dac with every xor low, as the cleared sampler leaves it; in test mode seven xors are held high, next to the
+* mean code of 7.5 that the toggling xors give there
 vtestbits test_bits 0 pwl(0 0 1n {test * vrefp})
 xbit0 x0 test_bits vrefn vrefp vrefn sg13g2_xor2_1
 xbit1 x1 test_bits vrefn vrefp vrefn sg13g2_xor2_1

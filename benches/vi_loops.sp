@@ -1,6 +1,8 @@
 * v-to-i booster loops, phase margin against the common-gate current
 
-* trim codes that vco_trim chose at each corner's process and supply: 13 at typical, 24 at slow_cold, 7 at fast_hot
+* trim codes that vco_trim chose at each corner's process and supply: 13 at typical, 24 at slow_cold, 7 at fast_hot.
+* They follow the supply alone, so a crossing takes the code of its supply, and they must be read again when the
+* ring or the v-to-i changes.
 .param slow = {vdd < 1.17 ? 1 : 0}
 .param fast = {vdd > 1.23 ? 1 : 0}
 .param mid = {1 - slow - fast}

@@ -56,7 +56,7 @@ the design, and no limit of the specification was eased.
      - The unit test of the period measurement on a known 8.000 ns pulse, and vco_trim at every corner.
        ``make flop_sampler`` (doc/runs/flop_sampler_512.txt, commit 4881749, schematic with the ring VCO extracted)
        lets the real sampler count the trimmed ring at typical for 512 cycles: it reads 7.458984, exactly the
-       mean code computed from the same run's period of 8.0439 ns.
+       mean code computed from the same run's period of 8.0439 ns. Its XORs drive the bit buffers but not the DAC.
    * - R6
      - The 4% tuning nonlinearity row does not give 62 dB, because the loop suppresses VCO-input errors only by about
        18 at 4.5 MHz.

@@ -133,7 +133,7 @@ Longer runs are make targets outside CI. Their output is committed under doc/run
 | `make vco_sine` | V-to-I and the extracted ring in open loop with a sine at vint; tuning bend and its HD2 in the behavioural loop | build/vco_sine |
 | `make flop_sampler` | trimmed ring in open-loop test mode read by the real sampler for 512 cycles at typical; counted against computed mean code | doc/runs/flop_sampler_512.txt |
 | `make release` | release phases 0.1 to 1.6 ns after a clock edge and full-scale input steps, three corners | doc/runs/release.txt |
-| `make reset_level` | vint with the integrator in reset, three inputs and corners | build/reset_level |
+| `make reset_level` | vint with the integrator in reset, and in test mode with seven XORs held high, three inputs and corners | build/reset_level |
 | `make local_loops` | phase margins of the V-to-I's booster loops over common-gate currents of 26 to 1 µA, and of the integrator's loop in reset at three inputs, three corners | doc/runs/local_loops.txt |
 | `make fullscale` | dc_codes at vin = 0.35 and 0.85 V at slow_cold | doc/runs/fullscale_slow_cold.txt |
 
@@ -171,13 +171,14 @@ it lies outside signoff/, so CI does not run it.
 The record in doc/runs/crossings.txt (`make crossings`, commit 28c0632, schematic with the ring VCO extracted) ran
 dc_codes at vin = 0.55 V, model, vco_trim, vco_startup, ota_loop, noise, reset_level and vi_step at every crossing.
 The whole loop converts at all five, with an error of 0.015 to 0.10 LSB against the model, 0.11 to 0.52 LSB against
-the nominal transfer, a code span of 1 or 2 and vint within 6.3 mV of vcm at release. Trim, start-up and the OTA's
+the nominal transfer, a code span of 1 or 2 and vint within 6.3 mV of vcm as rst_n rose (that record predates the
+read at the switch's opening). Trim, start-up and the OTA's
 margin hold there too, the last at 55.1 degrees at fast_cold against its 55. The conversion_typical row, which
 belongs to the typical corner, reads 0.52 LSB at slow_hot against its 0.5.
 
 Three rows miss at the crossings, each already open at the locked corners. Noise reads 79.5 to 156.9 µV against
 60 µV. The tuning curve bends at slow_hot, where the V-to-I's fixed clamp sits at code 13.5 and its knee cuts the slope
-from 33 codes a volt at the centre to 12 above code 12.4, so vco_nonlinearity reads 13.4 %. At fast_hot_low and
+from 33 codes a volt at the centre to 12 above code 12.4 (read from the sweep's points in that run), so vco_nonlinearity reads 13.4 %. At fast_hot_low and
 fast_hot_wcs a V-to-I device leaves saturation at the sweep's code 0.5 point, and at slow_cold_bcs the sweep stops at
 code 12.76 under a clamp at 12.4, so the model bench gives no figure there, as at fast_hot and slow_cold. At
 fast_hot_low the clamp lets the ring reach 316 MHz, past the fold, where it reads code 11.0. The V-to-I's clamp and

@@ -131,7 +131,8 @@ the pumped reset is short, and one DAC line a corner in place of one an input.
 
 ## Loop step and mismatch samples
 
-The whole loop's steps may now grow to 40 ps. Against 20 ps on the same decks of that CI run (typical at 0.55 and
+The whole loop's steps may now grow to 40 ps. Against 20 ps on the same decks of that CI run (schematic with the
+ring VCO extracted, run again here one at a time outside signoff: typical at 0.55 and
 0.82 V, slow_cold at 0.82 V, fast_hot at 0.40 V), the codes part after a few samples, as a delta-sigma loop's codes
 do after any small change, but the mean of the 64 measured codes moved by one code in 64 or not at all, and the
 code span stayed within one. The run took 30 % fewer time points and 16 % less CPU (445.7 s against 530.5 s at
@@ -140,8 +141,9 @@ needs more Newton iterations.
 The same 20 ps run, repeated, gave the same 72 codes. The DAC line keeps 20 ps, since 40 ps moved its step by 0.5 %.
 
 vco_trim runs the range codes 0, 16 and 31 at the corners only. A mismatch sample is judged on its centre alone, so
-it runs the guide search and its chosen code with flops (63 to 135 s a sample at typical, against 228 to 375 s in the
-CI run of commit df74eb9).
+it runs the guide search and its chosen code with flops (63 to 135 s a sample in `signoff sim vco_trim --corner
+typical --samples 2` on the change of commit 4109191, against 228 to 375 s in the CI run of commit df74eb9, both
+schematic with the ring VCO extracted).
 
 A shorter wait for the V-to-I's bias was not tried: the wait also lets the pump's rail and vint in reset settle, and
 the trim deck's operating point with flops often fails, so its runs keep the supply ramp.

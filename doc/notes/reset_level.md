@@ -137,4 +137,5 @@ toggled, and vint sat about 21 mV low at slow_cold and 0.85 V (estimates of the 
 C3). It now follows rst_n. dc_codes reads vint as run rises, a few gate delays before the switch opens, and at
 slow_cold and 0.85 V it reads -10.1 mV there, from the input current through the switch (signoff sim dc_codes,
 commit 9cfed6d). The reset_level deck with test = 1 holds test_open high with seven XORs high and reads +7.7, +0.0
-and -10.8 mV at 0.35, 0.55 and 0.85 V at slow_cold (signoff sim reset_level, commit 3f223ee). Both figures are from the schematic with the ring VCO extracted.
+and -10.8 mV at 0.35, 0.55 and 0.85 V at slow_cold (signoff sim reset_level, commit 3f223ee). Both figures are
+from the schematic with the ring VCO extracted.
