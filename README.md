@@ -77,7 +77,7 @@ simulates its extracted netlist, so every figure below that involves the ring us
 
 The ring VCO's figures come from its extracted layout (Magic, capacitance only), and every other block is simulated
 from its schematic with junction areas and estimated wire loads. The figures were made by `signoff run` in a clean CI
-run of `.ci/run` on a fresh clone (commit 4881749, "C3 figures name their commit"). `signoff run` holds each figure to the specification's
+run of `.ci/run` on a fresh clone (commit f188762; the run of commit 4881749 gave the same figures). `signoff run` holds each figure to the specification's
 limit and writes its table to `build/signoff/noovar/spec/table.md`. What is not met yet stands in `signoff/pending`.
 
 | Row | Limit | Typical | slow_cold | fast_hot | Source |
@@ -137,20 +137,21 @@ Longer runs are make targets outside CI. Their output is committed under doc/run
 | `make local_loops` | phase margins of the V-to-I's booster loops over common-gate currents of 26 to 1 µA, and of the integrator's loop in reset at three inputs, three corners | doc/runs/local_loops.txt |
 | `make fullscale` | dc_codes at vin = 0.35 and 0.85 V at slow_cold | doc/runs/fullscale_slow_cold.txt |
 
-Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit 4881749, 8 cores, one
-ngspice thread a run, nothing else running). That run took 290.7 CPU minutes and 43 minutes of wall time in all,
-within the budget of 300 CPU minutes. The host's speed moves the same decks by 10 to 40 % from one run to the next.
+Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit f188762, 8 cores, one
+ngspice thread a run, nothing else running). That run took 243.4 CPU minutes and 37 minutes of wall time in all,
+within the budget of 300 CPU minutes. The run before it, of commit 4881749 with the same benches, took 290.7 CPU
+minutes and 43 minutes, so the host's speed moves the same decks by 10 to 40 % from one run to the next.
 
 | Bench | What it simulates | Runs | CPU a run |
 |---|---|---|---|
-| dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 14.7 to 16.1 min (loop 9.0 to 10.3, DAC line 4.7 to 5.2) |
-| model | trim search, tuning curve with flop loads, edge deck, mismatch spreads in samples | 8 | 9.0 to 10.7 min, 6.6 min at slow_cold and fast_hot, where the sweep gives no figure |
-| vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 3.9 to 5.0 min at the corners, 1.3 to 2.6 min a mismatch sample |
-| vco_startup | ring from reset release | 3 | 1.1 to 1.6 min |
-| ota_loop | loop gain with the integrator's loads | 4 | 10 to 21 s |
-| noise | .noise from vin to the ring control current | 3 | 6 to 11 s |
-| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 1.5 min of wall time, start-up 60 to 73 s a corner |
-| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 2.6 CPU min, sampler 2.3 CPU min, gm/ID not timed |
+| dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 11.9 to 13.8 min (loop 7.3 to 9.1, DAC line 3.9 to 4.2) |
+| model | trim search, tuning curve with flop loads, edge deck, mismatch spreads in samples | 8 | 6.9 to 8.9 min, about 5.5 min at fast_hot and less at slow_cold, where the sweep gives no figure |
+| vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 3.0 to 4.6 min at the corners, 1.2 to 2.3 min a mismatch sample |
+| vco_startup | ring from reset release | 3 | 1.1 to 1.5 min |
+| ota_loop | loop gain with the integrator's loads | 4 | 7 to 15 s |
+| noise | .noise from vin to the ring control current | 3 | 4 to 9 s |
+| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 2 min of wall time, start-up 56 to 97 s a corner |
+| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 2.1 CPU min, sampler 1.8 CPU min, gm/ID not timed |
 | make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 59 to 61 min (commits aae9212 and 8cc5250) |
 
 ## Crossed corners

@@ -156,3 +156,7 @@ the model bench 9.0 to 10.7 (6.6 at slow_cold and fast_hot, where the sweep stop
 vco_trim 3.9 to 5.0 at the corners and 1.3 to 2.6 in a mismatch sample. Beside seven other runs the loop with 40 ps
 steps took 540 to 617 s, against 548 to 700 s with 20 ps in the run of commit df74eb9, so the step saves less in CI
 than alone on the host. The model bench (budget 8 minutes) and the loop remain the largest costs.
+
+The next clean CI run, of commit f188762 with the same benches and comments changed only, took 243.4 CPU minutes and
+37 minutes of wall time: dc_codes 11.9 to 13.8 minutes a run, the model bench 6.9 to 8.9, vco_trim 3.0 to 4.6 at the
+corners. The host alone moved the total by 16 %.
