@@ -145,7 +145,7 @@ minutes and 43 minutes, so the host's speed moves the same decks by 10 to 40 % f
 | Bench | What it simulates | Runs | CPU a run |
 |---|---|---|---|
 | dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 11.9 to 13.8 min (loop 7.3 to 9.1, DAC line 3.9 to 4.2) |
-| model | trim search, tuning curve with flop loads, edge deck, mismatch spreads in samples | 8 | 6.9 to 8.9 min, about 5.5 min at fast_hot and less at slow_cold, where the sweep gives no figure |
+| model | trim search, tuning curve with flop loads, edge deck, mismatch spreads in samples | 8 | 6.9 to 8.9 min, about 5.5 min at fast_hot, where the sweep gives no figure; slow_cold stops inside the sweep and prints no CPU |
 | vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 3.0 to 4.6 min at the corners, 1.2 to 2.3 min a mismatch sample |
 | vco_startup | ring from reset release | 3 | 1.1 to 1.5 min |
 | ota_loop | loop gain with the integrator's loads | 4 | 7 to 15 s |
