@@ -160,3 +160,9 @@ than alone on the host. The model bench (budget 8 minutes) and the loop remain t
 The next clean CI run, of commit f188762 with the same benches and comments changed only, took 243.4 CPU minutes and
 37 minutes of wall time: dc_codes 11.9 to 13.8 minutes a run, the model bench 6.9 to 8.9, vco_trim 3.0 to 4.6 at the
 corners. The host alone moved the total by 16 %.
+
+Two cuts of the model bench's tuning sweep were tried and dropped, both at typical with trim code 13 on the netlist
+of the CI run of commit df74eb9 (schematic with the ring VCO extracted), each run alone outside signoff. The sweep on
+the capacitor-loaded guide deck took 58 s against 275 s, but its codes differed from the flop-loaded sweep's by up
+to 0.038 and the nonlinearity read 1.97 % against 2.22 %. reltol 1e-3 in the sweep took 100 s, but moved f0 by 1.5 %
+(123.7 against 125.5 MHz) and the nonlinearity to 2.35 %. The sweep keeps its flops and reltol 1e-4.
