@@ -151,7 +151,7 @@ print {names}
     values = [found.get(f"element{k}") for k in range(15)]
     if any(value is None for value in values):
         raise spice.SimulationError(f"the element deck printed fewer than 15 currents; see {folder}/elements.log")
-    return {"element_spread": spread(values), "cpu_s": cpu}
+    return {"element_spread": spread(values), "element_currents_a": values, "cpu_s": cpu}
 
 
 def spread(values):

@@ -109,20 +109,36 @@ def tuning_curve(prefix, folder, trim_code, vdd=None):
     points.sort()
     vtunes = [v for v, _ in points]
     codes = [c for _, c in points]
-    low, high = crossing(points, CODE_LOW), crossing(points, CODE_HIGH)
     f0 = interpolate(points, 0.6) / (30 * measure.SAMPLE_PERIOD)
-    # stage spread at the centre, the first point
-    spread = stage_spread(*windows[0], vdd / 2)
+    # a sweep that stops short of the row's span still gives the model its curve
+    try:
+        low, high = crossing(points, CODE_LOW), crossing(points, CODE_HIGH)
+        kvco, nonlinearity, short = (CODE_HIGH - CODE_LOW) / (high - low) / (30 * measure.SAMPLE_PERIOD), \
+            nonlinearity_pct(vtunes, codes), None
+    except TuningError as error:
+        kvco, nonlinearity, short = None, None, str(error)
+    # stage delays at the centre, the first point
+    delays = stage_delays(*windows[0], vdd / 2)
+    mean = sum(delays) / len(delays)
+    spread = math.sqrt(sum((d - mean) ** 2 for d in delays) / (len(delays) - 1)) / mean
     return {"vtune": vtunes, "frequency_hz": [c / (30 * measure.SAMPLE_PERIOD) for c in codes], "code": codes,
-            "kvco_hz_per_v": (CODE_HIGH - CODE_LOW) / (high - low) / (30 * measure.SAMPLE_PERIOD),
-            "nonlinearity_pct": nonlinearity_pct(vtunes, codes), "f0_hz": f0,
-            "operating_points": operating, "saturated": saturated, "stage_spread": spread,
+            "kvco_hz_per_v": kvco, "nonlinearity_pct": nonlinearity, "short_of_span": short, "f0_hz": f0,
+            "operating_points": operating, "saturated": saturated, "stage_spread": spread, "stage_delays": delays,
             "cpu_s": (ended.children_user - begun.children_user) + (ended.children_system - begun.children_system)}
 
 
 def stage_spread(path, start_ns, threshold, stages=15):
-    """Sigma over mean of the stage delays. A stage's delay is the mean of its rising and its falling delay, each the
-    time from a crossing of one phase to the next phase's, so that a window with more edges of one kind reads no spread."""
+    """Sigma over mean of the stage delays."""
+    delays = stage_delays(path, start_ns, threshold, stages)
+    mean = sum(delays) / len(delays)
+    deviation = math.sqrt(sum((d - mean) ** 2 for d in delays) / (len(delays) - 1))
+    return deviation / mean
+
+
+def stage_delays(path, start_ns, threshold, stages=15):
+    """Delay of each stage k, the time from a crossing of phase k - 1 to the next crossing of phase k. A stage's
+    delay is the mean of its rising and its falling delay, so that a window with more edges of one kind reads no
+    spread."""
     columns = measure.read_columns(path, stages + 1)
     times = columns[0]
     rising, falling = [], []
@@ -143,9 +159,8 @@ def stage_spread(path, start_ns, threshold, stages=15):
                 raise TuningError(f"{path}: stage {(k + 1) % stages} has no rising or no falling delay after {start_ns} ns")
             kinds.append(sum(gaps) / len(gaps))
         delays.append(sum(kinds) / 2)
-    mean = sum(delays) / len(delays)
-    deviation = math.sqrt(sum((d - mean) ** 2 for d in delays) / (len(delays) - 1))
-    return deviation / mean
+    # the gap after phase k is the delay of stage k + 1
+    return delays[-1:] + delays[:-1]
 
 
 def interpolate(points, vtune):

@@ -1,5 +1,7 @@
 import statistics
 
+import numpy as np
+
 import pytest
 
 from noovar import tuning
@@ -92,3 +94,12 @@ def test_stalled_ring_has_no_spread(tmp_path):
     (tmp_path / "ring.txt").write_text("\n".join(" ".join(["%g" % (n * 1e-11)] + ["0.0"] * 15) for n in range(100)))
     with pytest.raises(tuning.TuningError):
         tuning.stage_spread(tmp_path / "ring.txt", 0, 0.6)
+
+
+def test_stage_delays_name_the_slow_stage(tmp_path):
+    delays = [300e-12] * 15
+    delays[4], delays[9] = 360e-12, 250e-12
+    ring_phases(tmp_path / "ring.txt", delays)
+    found = tuning.stage_delays(tmp_path / "ring.txt", 0, 0.6)
+    assert int(np.argmax(found)) == 4 and int(np.argmin(found)) == 9
+    assert found[4] == pytest.approx(360e-12, rel=0.05)
