@@ -17,6 +17,19 @@ FIRST_EDGE = 0.5e-9
 # cell, never below what its bias needs.
 RELEASE = 20.6e-9
 DISCARDED, SETTLING, MEASURED = 2, 6, 64
+# the routed decimator's power at the typical liberty, written by make decimator
+DECIMATOR_POWER = Path(__file__).resolve().parents[1] / "build" / "decimator" / "power.txt"
+
+
+def decimator_power_mw(path=DECIMATOR_POWER):
+    """The decimator's power from the flow's power report."""
+    path = Path(path)
+    if not path.is_file():
+        raise codes.MeasurementError(f"no decimator power at {path}; make decimator writes it")
+    found = spice.values(path.read_text())
+    if "decimator_power_mw" not in found or not found["decimator_power_mw"] > 0:
+        raise codes.MeasurementError(f"{path} holds no positive decimator_power_mw")
+    return found["decimator_power_mw"]
 
 
 # The kit's MOS model sometimes stops a run with 'Timestep too small' at a tolerance that suits the rest. The loop
@@ -164,6 +177,15 @@ def main():
     print(f"power_analog_mw = {analog * 1e3:.4f}")
     print(f"power_sampler_mw = {sampler * 1e3:.4f}")
     print(f"power_reference_mw = {reference * 1e3:.4f}")
+    # the power row stands at the typical corner, where the decimator's typical liberty applies. Without the flow's
+    # report the row gets no figure, and so fails, while the other rows keep theirs.
+    if corner["process"] == "tt":
+        try:
+            decimator = decimator_power_mw()
+            print(f"power_decimator_mw = {decimator:.4f}")
+            print(f"power_mw = {analog * 1e3 + decimator:.4f}")
+        except codes.MeasurementError as error:
+            print(f"power_mw not given: {error}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"wall_s = {clock.time() - started:.1f}")
 
