@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/noovar.toml
 
-.PHONY: all tables test typical signoff fullscale crossings layout reset_level local_loops sine release dac_sine vco_sine flop_sampler clean
+.PHONY: all tables test typical signoff fullscale crossings layout reset_level local_loops sine release dac_sine vco_sine flop_sampler decimator bit_timing clean
 
 all: tables test
 
@@ -123,6 +123,25 @@ release:
 	    done; \
 	  done; } 2>&1 | tee doc/runs/release.txt
 	test $$(grep -c '^cpu_s = ' doc/runs/release.txt) -eq $$(( $(words $(RELEASE_CORNERS)) * 4 ))
+
+# the decimator through the stock flow at the slow and fast liberty corners, then its power at typical with the
+# model's bitstream (about 4 cpu minutes); benches/decimator_flow.py reads the result
+DECIMATOR_BUILD = build/decimator
+DECIMATOR_FLOW = flow/decimator
+DECIMATOR_ODB = $(DECIMATOR_BUILD)/results/ihp-sg13g2/decimator/base/6_final.odb
+BITSTREAM ?= tests/cases/model_bitstream.txt
+decimator: $(DECIMATOR_BUILD)/power.txt
+
+$(DECIMATOR_ODB): rtl/noovar_decimator.sv $(addprefix $(DECIMATOR_FLOW)/,config.mk constraint.sdc make_tracks.tcl fastroute.tcl)
+	rm -rf $(DECIMATOR_BUILD) && mkdir -p $(DECIMATOR_BUILD)
+	$(MAKE) -C $(DECIMATOR_BUILD) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(DECIMATOR_FLOW)/config.mk NUM_CORES=2
+
+$(DECIMATOR_BUILD)/power.txt: $(DECIMATOR_ODB) $(BITSTREAM) $(DECIMATOR_FLOW)/power.py $(DECIMATOR_FLOW)/power.tcl noovar/decimator.py
+	$(PYTHON) $(DECIMATOR_FLOW)/power.py --build $(DECIMATOR_BUILD) --bitstream $(BITSTREAM)
+
+# the sampler's bit timing at slow_cold and fast_hot, the decimator's input delays (about a cpu minute each)
+bit_timing:
+	for corner in slow_cold fast_hot; do echo "$$corner"; $(PYTHON) noovar/bit_timing.py $$corner; done
 
 clean:
 	rm -rf build

@@ -1,0 +1,33 @@
+DECIMATOR_FLOW := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
+PROJECT_ROOT := $(abspath $(DECIMATOR_FLOW)/../..)
+KIT_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+export DESIGN_NAME = noovar_decimator
+export DESIGN_NICKNAME = decimator
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/noovar_decimator.sv
+export SDC_FILE = $(DECIMATOR_FLOW)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# repair at both liberty corners, synthesis at typical
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib
+export HOLD_SLACK_MARGIN = 0.05
+
+# floorplan
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.60
+
+# the platform's tracks miss the cells' grid
+export MAKE_TRACKS = $(DECIMATOR_FLOW)/make_tracks.tcl
+export FASTROUTE_TCL = $(DECIMATOR_FLOW)/fastroute.tcl
+
+# the liberty fanout limit of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# decap cells break the kit's rule M1.b
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
