@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/noovar.toml
 
-.PHONY: all tables test typical signoff fullscale crossings layout reset_level local_loops sine release dac_sine vco_sine flop_sampler clean
+.PHONY: all tables test typical signoff fullscale crossings layout reset_level local_loops sine release dac_sine vco_sine flop_sampler cosim clean
 
 all: tables test
 
@@ -93,6 +93,19 @@ vco_sine:
 	  build/vco_sine/extraction/spec/vco_startup/typical/cells.spice > build/vco_sine/noovar_vco.spice
 	grep -q '^.ends noovar_vco' build/vco_sine/noovar_vco.spice
 	VCO_NETLIST=build/vco_sine/noovar_vco.spice SIGNOFF_DIR=build/vco_sine $(PYTHON) benches/vco_sine.py
+
+# the decimator in verilator through d_cosim beside the whole modulator at typical, vin = 0.55 V, outside ci (about
+# 30 cpu minutes); the ring's extracted subcircuit comes from signoff's start-up run, and the record goes to doc/runs/
+cosim:
+	signoff sim $(CONFIG) vco_startup --corner typical -j 1 --samples 0 --out build/cosim/extraction
+	awk '/^.subckt noovar_vco /{f=1} f{print} f&&/^.ends/{exit}' \
+	  build/cosim/extraction/spec/vco_startup/typical/cells.spice > build/cosim/noovar_vco.spice
+	grep -q '^.ends noovar_vco' build/cosim/noovar_vco.spice
+	{ echo "Commit $(COMMIT). python3 benches/decimator_cosim.py at typical, vin = 0.55 V"; \
+	  echo "Schematic, with the ring VCO extracted. The decimator runs in Verilator through d_cosim."; \
+	  VCO_NETLIST=build/cosim/noovar_vco.spice SIGNOFF_DIR=build/cosim/run $(PYTHON) benches/decimator_cosim.py; } 2>&1 | \
+	  tee doc/runs/decimator_cosim.txt
+	grep -q '^word_mismatches = ' doc/runs/decimator_cosim.txt
 
 # the real sampler counting the trimmed ring for 512 cycles at typical, outside ci (about an hour of cpu)
 flop_sampler:
