@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 import dc_codes  # noqa: E402
 from noovar import blocks, codes, cosim, decimate, edges, spice, trim  # noqa: E402
 
@@ -47,7 +47,7 @@ def decimator_lines(shared_library, vdd):
     digital_bits = " ".join(f"digital_b{k}" for k in reversed(range(15)))
     data = " ".join(f"d{k}" for k in reversed(range(12)))
     digital_data = " ".join(f"digital_d{k}" for k in reversed(range(12)))
-    return f"""* the decimator through d_cosim. The bridges switch at vdd/2 and their default 1 ns delays are cut to 1 ps.
+    return f"""* the decimator through d_cosim, with bridges that switch at vdd/2 and 1 ps of delay in place of 1 ns
 abridge_in [clk rst_n {bits}] [digital_clk digital_rst_n {digital_bits}] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
 adecimator [digital_clk digital_rst_n {digital_bits}] [digital_valid {digital_data}] decimator
@@ -136,7 +136,7 @@ def main():
     falling = cosim.crossings(time, signals["clk"], threshold, rising=False, after=release)
     falling = falling[falling < time[-1]]
     if not rising[rising < release].size or release - rising[rising < release][-1] > dc_codes.TS / 2:
-        raise codes.MeasurementError("rst_n does not rise in the clock's high half, where the reference's latency holds")
+        raise codes.MeasurementError("rst_n rises outside the clock's high half, so the reference's latency fails")
     bits = [signals[f"b{k}"] for k in range(15)]
     rows, undecided_bits = cosim.sample_rows(time, bits, falling, threshold)
     sampled = decimate.codes(rows)

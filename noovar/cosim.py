@@ -15,7 +15,8 @@ def crossings(time, signal, level, rising=True, after=None):
         found = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
     else:
         found = np.nonzero((signal[:-1] > level) & (signal[1:] <= level))[0]
-    instants = time[found] + (level - signal[found]) * (time[found + 1] - time[found]) / (signal[found + 1] - signal[found])
+    slope = (signal[found + 1] - signal[found]) / (time[found + 1] - time[found])
+    instants = time[found] + (level - signal[found]) / slope
     if after is not None:
         instants = instants[instants > after]
     return instants
