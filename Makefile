@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/noovar.toml
 
-.PHONY: all tables test typical signoff fullscale crossings layout reset_level local_loops sine release dac_sine vco_sine flop_sampler cosim clean
+.PHONY: all tables test typical signoff fullscale crossings layout reset_level local_loops sine release dac_sine vco_sine flop_sampler clean
 
 all: tables test
 
@@ -95,7 +95,8 @@ vco_sine:
 	VCO_NETLIST=build/vco_sine/noovar_vco.spice SIGNOFF_DIR=build/vco_sine $(PYTHON) benches/vco_sine.py
 
 # the decimator in verilator through d_cosim beside the whole modulator at typical, vin = 0.55 V, outside ci (about
-# 30 cpu minutes); the ring's extracted subcircuit comes from signoff's start-up run, and the record goes to doc/runs/
+# 20 cpu minutes); the ring's extracted subcircuit comes from signoff's start-up run, and the record goes to doc/runs/
+.PHONY: cosim
 cosim:
 	signoff sim $(CONFIG) vco_startup --corner typical -j 1 --samples 0 --out build/cosim/extraction
 	awk '/^.subckt noovar_vco /{f=1} f{print} f&&/^.ends/{exit}' \
