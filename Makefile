@@ -94,6 +94,20 @@ vco_sine:
 	grep -q '^.ends noovar_vco' build/vco_sine/noovar_vco.spice
 	VCO_NETLIST=build/vco_sine/noovar_vco.spice SIGNOFF_DIR=build/vco_sine $(PYTHON) benches/vco_sine.py
 
+# the decimator in verilator through d_cosim beside the whole modulator at typical, vin = 0.55 V, outside ci (about
+# 20 cpu minutes); the ring's extracted subcircuit comes from signoff's start-up run, and the record goes to doc/runs/
+.PHONY: cosim
+cosim:
+	signoff sim $(CONFIG) vco_startup --corner typical -j 1 --samples 0 --out build/cosim/extraction
+	awk '/^.subckt noovar_vco /{f=1} f{print} f&&/^.ends/{exit}' \
+	  build/cosim/extraction/spec/vco_startup/typical/cells.spice > build/cosim/noovar_vco.spice
+	grep -q '^.ends noovar_vco' build/cosim/noovar_vco.spice
+	{ echo "Commit $(COMMIT). python3 benches/decimator_cosim.py at typical, vin = 0.55 V"; \
+	  echo "Schematic, with the ring VCO extracted. The decimator runs in Verilator through d_cosim."; \
+	  VCO_NETLIST=build/cosim/noovar_vco.spice SIGNOFF_DIR=build/cosim/run $(PYTHON) benches/decimator_cosim.py; } 2>&1 | \
+	  tee doc/runs/decimator_cosim.txt
+	grep -q '^word_mismatches = ' doc/runs/decimator_cosim.txt
+
 # the real sampler counting the trimmed ring for 512 cycles at typical, outside ci (about an hour of cpu)
 flop_sampler:
 	{ echo "Commit $(COMMIT). signoff sim $(CONFIG) flop_sampler --corner typical --samples 0"; \
