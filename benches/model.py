@@ -119,7 +119,7 @@ def main():
     model = loop.Parameters(
         source_ohm=passives["rin_ohm"] + model_blocks.BENCH_SOURCE_OHM, zero_ohm=passives["zero_ohm"],
         cint_f=passives["cint_f"], ota_gain=gain["ota_gain"], vcm=vcm, vrefp=vrefp,
-        element_siemens=elements, fixed_siemens=1e-3 / edge["fixed_kohm"], delay_ts=edge["delay_ts"],
+        element_siemens=elements, fixed_siemens=edge["fixed_siemens"], delay_ts=edge["delay_ts"],
         charge_offset_c=edge["charge_offset_c"], charge_rise_c=edge["charge_rise_c"],
         charge_fall_c=edge["charge_fall_c"], charge_glitch_c=edge["charge_glitch_c"],
         tuning_points=tuple(zip(curve["vtune"], curve["code"])), lag_points=lag["lag_points"],

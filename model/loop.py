@@ -44,7 +44,8 @@ class Parameters:
     ota_gain: float
     vcm: float
     vrefp: float
-    # dac
+    # dac. The fixed element and the charges are those of the edge deck's fit, which takes the element's conductance
+    # from its settled current, so at a slow corner the fixed element can come out negative.
     element_siemens: tuple
     fixed_siemens: float
     delay_ts: float
@@ -78,8 +79,6 @@ class Parameters:
         for name in positive:
             if not getattr(self, name) > 0:
                 raise ModelError(f"block parameter {name} must be positive, not {getattr(self, name)}")
-        if self.fixed_siemens < 0:
-            raise ModelError("the fixed element's conductance is negative")
         if len(self.element_siemens) != STAGES or min(self.element_siemens) <= 0:
             raise ModelError(f"the dac needs {STAGES} positive element conductances")
         if len(self.stage_delays) != STAGES or min(self.stage_delays) <= 0:
@@ -299,7 +298,10 @@ def linear_loop(parameters, code=7.5):
     p = parameters
     vtune = vtune_at(p, code)
     g = gain_per_volt(p, vtune)
-    step_current = float(np.mean(p.element_siemens)) * p.vrefp
+    # the mean dac current a code, with the edge charges of an element that rises and one that falls
+    step_current = float(np.mean(p.element_siemens)) * p.vrefp + (p.charge_rise_c + p.charge_fall_c) / p.ts
+    if not step_current > 0:
+        raise ModelError("the dac's current does not rise with the code")
     tau = max(lag_at(p, code), 1e-3 * p.ts)
     # states vcap, y, theta; input the dac code in LSB
     a_matrix = np.array([[0, 0, 0], [-1 / tau, -1 / tau, 0], [0, g / p.ts, 0]])

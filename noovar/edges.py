@@ -301,7 +301,8 @@ def analyse(times, traces, flips, vdd=1.2):
         "charge_residual_c": fit["charge_residual_c"], "element_kohm": 1e-3 / conductance,
         "clock_to_xor_ns": clock_to_xor * 1e9, "rank_skew_ns": skew * 1e9, "xor_rise_ns": xor_rise * 1e9,
         "xor_fall_ns": xor_fall * 1e9,
-        "fixed_kohm": 1e-3 / fixed if fixed > 0 else float("nan"), "glitch_floor_v": glitch_floor,
+        "fixed_kohm": 1e-3 / fixed if fixed > 0 else float("nan"), "fixed_siemens": fixed,
+        "glitch_floor_v": glitch_floor,
         "sampler_power_mw": 1e3 * (-mean_between(times, traces["sampler"], *period) * vdd
                                    - mean_between(times, traces["refp"], *period) * VREFP),
         "dac_fixed_power_mw": -1e3 * mean_between(times, traces["fixed"], *period) * VREFP,

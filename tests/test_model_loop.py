@@ -188,3 +188,16 @@ def test_spectrum_rejects_short_or_garbled_records():
     record[10] = np.nan
     with pytest.raises(loop.ModelError):
         loop.spectrum_figures(record, 25, 131)
+
+
+def test_edge_charges_of_a_rise_and_a_fall_scale_the_loop_gain():
+    plain = loop.noise_transfer(ideal(a=0.75))
+    charged = loop.noise_transfer(ideal(a=0.75, charge_rise_c=0.3 * STEP_A * TS, charge_fall_c=-0.2 * STEP_A * TS))
+    assert charged["a"] == pytest.approx(1.1 * plain["a"]) and charged["b"] == pytest.approx(1.1 * plain["b"])
+
+
+def test_a_negative_fixed_reference_shifts_the_code_up():
+    plain = loop.mean_code(ideal(a=0.75, fixed_siemens=1e-6), 0.6, samples=1500)
+    negative = loop.mean_code(ideal(a=0.75, fixed_siemens=-1e-6), 0.6, samples=1500)
+    # 2 uS times 0.6 V is 1.2 uA, 0.12 of a 10 uA code
+    assert negative - plain == pytest.approx(0.12, abs=0.02)
