@@ -126,6 +126,7 @@ def main():
         stage_delays=tuple(np.asarray(curve["stage_delays"]) / np.mean(curve["stage_delays"])),
         ring_jitter_s=ring_jitter, clock_jitter_s=clock_jitter, noise_points=noise["noise_points"], ts=TS)
     model_cpu = os.times()
+    print(f"tuning_fit_residual_codes = {loop.fit_residual(model):.4f}")
     values = {key: value for key, value in dataclasses.asdict(model).items() if key != "polynomial"}
     (folder / "model_parameters.json").write_text(json.dumps(values, indent=1) + "\n")
 

@@ -103,27 +103,35 @@ class Parameters:
 
 
 def rate(parameters, vtune):
-    """Codes a sample at vtune: the polynomial within the sweep, its end slopes outside it, never below zero."""
+    """Codes a sample at vtune: the polynomial within the sweep, its end slopes outside it (never falling), never
+    below zero."""
     vtunes = [v for v, _ in sorted(parameters.tuning_points)]
     low, high = vtunes[0], vtunes[-1]
     polynomial = np.poly1d(parameters.polynomial)
     slope = polynomial.deriv()
     vtune = np.asarray(vtune, dtype=float)
     inside = polynomial(np.clip(vtune, low, high))
-    below = polynomial(low) + slope(low) * (vtune - low)
-    above = polynomial(high) + slope(high) * (vtune - high)
+    below = polynomial(low) + max(slope(low), 0.0) * (vtune - low)
+    above = polynomial(high) + max(slope(high), 0.0) * (vtune - high)
     return np.maximum(np.where(vtune < low, below, np.where(vtune > high, above, inside)), 0.0)
 
 
 def vtune_at(parameters, code):
-    """vtune that gives code, by bisection on the tuning curve."""
-    low, high = -1.0, 3.0
+    """vtune that gives code, by bisection on the tuning curve within the sweep."""
+    vtunes = [v for v, _ in sorted(parameters.tuning_points)]
+    low, high = vtunes[0], vtunes[-1]
     if not rate(parameters, low) < code < rate(parameters, high):
-        raise ModelError(f"the tuning curve does not reach code {code}")
+        raise ModelError(f"the tuning curve does not reach code {code} within the sweep")
     for _ in range(60):
         middle = (low + high) / 2
         low, high = (middle, high) if rate(parameters, middle) < code else (low, middle)
     return (low + high) / 2
+
+
+def fit_residual(parameters):
+    """rms of the tuning polynomial's misfit at the sweep's points, in codes."""
+    vtunes, rates = np.array(sorted(parameters.tuning_points), dtype=float).T
+    return float(np.sqrt(np.mean((np.poly1d(parameters.polynomial)(vtunes) - rates) ** 2)))
 
 
 def gain_per_volt(parameters, vtune):
@@ -207,7 +215,7 @@ def simulate(parameters, source, samples, seed=1, settle_code=7.5):
     vtunes = [v for v, _ in sorted(p.tuning_points)]
     low, high = vtunes[0], vtunes[-1]
     rate_low, rate_high = polynomial(low), polynomial(high)
-    slope_low, slope_high = slope(low), slope(high)
+    slope_low, slope_high = max(slope(low), 0.0), max(slope(high), 0.0)
     lag_codes, lag_values = (zip(*sorted(p.lag_points)) if p.lag_points else ((0.0,), (0.0,)))
     lag_codes, lag_values = np.array(lag_codes), np.array(lag_values)
     clock_noise = generator.standard_normal(samples + 1) * p.clock_jitter_s

@@ -201,3 +201,12 @@ def test_a_negative_fixed_reference_shifts_the_code_up():
     negative = loop.mean_code(ideal(a=0.75, fixed_siemens=-1e-6), 0.6, samples=1500)
     # 2 uS times 0.6 V is 1.2 uA, 0.12 of a 10 uA code
     assert negative - plain == pytest.approx(0.12, abs=0.02)
+
+
+def test_a_clamped_sweep_still_centres_and_never_falls_outside():
+    points = ((0.43, 0.7), (0.47, 2.0), (0.53, 4.3), (0.6, 7.1), (0.68, 9.8), (0.79, 12.5), (0.87, 12.96))
+    parameters = ideal(tuning_points=points)
+    assert 0.6 < loop.vtune_at(parameters, 7.5) < 0.7
+    assert loop.rate(parameters, 1.2) >= loop.rate(parameters, 0.87)
+    assert loop.fit_residual(parameters) > 0.01
+    assert loop.fit_residual(ideal()) < 1e-9
