@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/noovar.toml
 
-.PHONY: all tables test typical signoff fullscale crossings layout reset_level local_loops sine release dac_sine vco_sine flop_sampler clean
+.PHONY: all tables test typical signoff fullscale crossings layout reset_level local_loops sine sine_model datasheet release dac_sine vco_sine flop_sampler clean
 
 all: tables test
 
@@ -80,6 +80,18 @@ sine:
 	  signoff sim $(CONFIG) sine --corner typical --out build/sine; \
 	  cat build/sine/spec/sine/typical/command.log; } 2>&1 | tee doc/runs/sine_typical.txt
 	grep -q '^sndr_db = ' doc/runs/sine_typical.txt
+
+# the model of errors and noise against the sine record, with the record's input and length (the model bench at
+# typical, about 6 cpu minutes); PARAMETERS=.../model_parameters.json takes those of an earlier model run instead
+PARAMETERS ?=
+sine_model:
+	$(PYTHON) model/sine_compare.py $(if $(PARAMETERS),--parameters $(PARAMETERS))
+
+# the datasheet's plots from the run folders of signoff, doc/plots/; SPEC may name several spec folders
+SPEC ?= build/signoff/noovar/spec
+RUN ?=
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py $(SPEC) $(if $(RUN),--run "$(RUN)")
 
 # the sampler, xors and dac driven by the sine record's codes, at typical, outside ci (about 18 cpu minutes)
 dac_sine:
