@@ -273,8 +273,11 @@ def main(arguments=None):
                    "model only (no transistor record of this length has been made)", transistor=False)
     lines += ["", f"cpu_s = {model_seconds:.1f} (model and figures)"]
     cpu = bench_cpu(source)
-    lines.append(f"bench_cpu_s = {cpu:.1f}" if cpu is not None and not options.parameters else
-                 "bench_cpu_s: not part of this run, the parameters came from an earlier one")
+    if cpu is None:
+        lines.append("bench_cpu_s: the model bench's command.log gives none")
+    else:
+        lines.append(f"bench_cpu_s = {cpu:.1f}" + (" (the earlier run that gave the parameters)" if options.parameters
+                                                  else ""))
     text = "\n".join(lines) + "\n"
     Path(ROOT / options.table).write_text(text)
     print(text, end="")
