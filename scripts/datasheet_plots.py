@@ -6,9 +6,9 @@ curves of the extracted VCO and the DC transfer of the whole modulator.
 
 import argparse
 import importlib.util
-import math
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -183,6 +183,10 @@ def pyplot():
     return plt
 
 
+def wrap(label):
+    return textwrap.fill(label, 110)
+
+
 def save(figure, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.tight_layout()
@@ -207,7 +211,7 @@ def plot_spectrum(worst, label, path):
     band = bench.BAND_BINS / (len(codes) * bench.TS)
 
     plt = pyplot()
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     axes.semilogx(frequencies[1:] / 1e6, levels[1:], linewidth=0.6)
     axes.axvspan(frequencies[1] / 1e6, band / 1e6, color="tab:green", alpha=0.12,
                  label=f"band, 0 to {band / 1e6:.0f} MHz")
@@ -224,14 +228,15 @@ def plot_spectrum(worst, label, path):
     axes.legend(fontsize=7, loc="lower right", title=summary, title_fontsize=7)
     axes.set_title(f"Model of errors and noise, -3 dBFS at {bench.CYCLES / (bench.RECORD * bench.TS) / 1e6:.3f} MHz, "
                    f"{bench.RECORD} samples, Blackman-Harris\nworst model run: {worst['run']} ({notes})\n"
-                   f"parameters from block simulations (schematic, {netlist(worst['folder'])}), {label}", fontsize=7)
+                   f"parameters from block simulations (schematic, {netlist(worst['folder'])})\n{wrap(label)}",
+                   fontsize=7)
     save(figure, path)
     plt.close(figure)
 
 
 def plot_tuning(curves, without, label, path):
     plt = pyplot()
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=100)
     for run, (points, _) in sorted(curves.items()):
         vtunes, codes = zip(*points)
         axes.plot(vtunes, codes, "o-", markersize=3, label=run)
@@ -242,14 +247,14 @@ def plot_tuning(curves, without, label, path):
     netlists = ", ".join(sorted({kind for _, kind in curves.values()}))
     notes = f"; no sweep at {', '.join(sorted(without))}" if without else ""
     axes.set_title(f"Tuning curve of the V-to-I and ring VCO after trim, with flop loads (model bench{notes})\n"
-                   f"schematic V-to-I, {netlists}, {label}", fontsize=7)
+                   f"schematic V-to-I, {netlists}\n{wrap(label)}", fontsize=7)
     save(figure, path)
     plt.close(figure)
 
 
 def plot_transfer(points, failed, netlists, label, path):
     plt = pyplot()
-    figure, (transfer, error) = plt.subplots(2, 1, figsize=(6.4, 4.4), dpi=100, sharex=True,
+    figure, (transfer, error) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True,
                                              gridspec_kw={"height_ratios": [2, 1]})
     line = np.linspace(0.35, 0.85, 11)
     transfer.plot(line, dc.nominal_code(line), "k-", linewidth=0.8, label="7.5 - 20/V (vin - 0.6 V)")
@@ -266,7 +271,7 @@ def plot_transfer(points, failed, netlists, label, path):
     error.grid(alpha=0.3)
     notes = f"; failed: {', '.join(sorted(failed))}" if failed else ""
     transfer.set_title(f"DC transfer, whole modulator on transistors (dc_codes{notes})\n"
-                       f"schematic, {', '.join(sorted(netlists))}, {label}", fontsize=7)
+                       f"schematic, {', '.join(sorted(netlists))}\n{wrap(label)}", fontsize=7)
     save(figure, path)
     plt.close(figure)
 
