@@ -74,7 +74,9 @@ the design, and no limit of the specification was eased.
      - An 8-bit first accumulator in the decimator wraps differently from the 12-bit second one.
      - serious
      - Every integrator and comb is 12 bits with wrap-around arithmetic.
-     - Waits for the decimator and its bench (pending).
+     - decimator_bench: constant codes 0, 7 and 15, a ramp and the model's -3 dBFS bitstream against the
+       unbounded-integer reference in Icarus. The fault decimator_first_integrator_8bit narrows the first integrator
+       to 8 bits and fails 105 words, 15 of the 17 at constant 7 among them.
    * - R9
      - A trim range of 0.71 to 1.27 in current gives less than +25% in frequency once the ring compresses.
      - moderate
@@ -90,7 +92,9 @@ the design, and no limit of the specification was eased.
      - Sinc-squared by 16 aliases second-order noise into the band, so data[11:0] carries about 70 dB.
      - moderate
      - The SNDR row is taken on the bitstream, and the model prints SNDR at data[11:0] beside it.
-     - Waits for the model of errors and noise (pending).
+     - The model bench prints sndr_db and sndr_data_db at every corner. The record of 8192 samples holds 512 words,
+       in which the in-band error of this design, set by the second harmonic, reads within 0.3 dB of the bitstream's
+       (45.85 and 46.14 dB at typical, commit 1aed1de).
    * - S1
      - Releasing rst_n just after a clock edge, at vin = 0.35 V, lets the DAC and input charge Cint for most of a
        sample with every element low. The first code is false, vint runs above the range, and a count above 15
@@ -104,16 +108,22 @@ the design, and no limit of the specification was eased.
      - No timing is agreed between bits[14:0] and the decimator. The early rank-2 clock clears the bits about 0.3 ns
        after clk at the fast corner, which a late decimator clock tree can capture as zeros.
      - serious
-     - The decimator registers bits[14:0] before its popcount, and the flow gets the sampler's simulated earliest
-       clearing and latest arrival as input delays.
-     - Waits for the decimator and its flow (pending).
+     - The decimator takes bits[14:0] on the falling clock edge, in the middle of their window, and registers them
+       again before its popcount. The flow gets the sampler's simulated latest change (0.951 ns at slow_cold) and
+       earliest clearing (0.350 ns at fast_hot) after the rising edge as input delays (noovar/bit_timing.py, the
+       sampler with its bit buffers).
+     - decimator_flow at the slow and fast Liberty corners with a 5% derate. The capture at the falling edge meets
+       setup and hold at both. The d_cosim run with the transistor modulator at typical (``make cosim``,
+       doc/runs/decimator_cosim.txt) gave five words equal to the reference decimation of its own bits.
    * - S3
      - The budgeted error powers add to 61.0 to 61.7 dB before jitter and mismatch, and the loop suppression of
        tuning errors is a / (2 pi f Ts), 13 at a = 0.75 and 10 with slow passives, not 18.
      - serious
      - Tuning distortion is budgeted at 65 dB or better with each corner's lowest a, including jitter and mismatch,
        and the SNDR model runs on the schematic VCO before it is drawn.
-     - Waits for the model of errors and noise (pending).
+     - The model of errors and noise runs on the block parameters of each corner, with the edge deck's charges, the
+       tuning curve of the extracted VCO, the measured lag, the noise deck's density and jitter estimates, and
+       prints the SNDR with each term taken out in turn (doc/notes/model_sndr.md).
    * - S4
      - The rank skew returns every XOR to zero for the skew in each sample, so an element conducts for about 0.9 Ts.
        With plain 120 kOhm elements the mean code at 0.6 V is 8.33, not 7.5.
