@@ -78,7 +78,7 @@ def main():
     print(f"edges_cpu_s = {edge['cpu_s']:.1f}")
     for name in ("delay_ts", "duty", "element_kohm", "fixed_kohm", "rank_skew_ns", "clock_to_xor_ns"):
         print(f"{name} = {edge[name]:.4f}")
-    for name in ("offset", "rise", "fall", "glitch"):
+    for name in ("offset", "rise", "fall", "glitch", "residual"):
         print(f"charge_{name}_fc = {edge[f'charge_{name}_c'] * 1e15:.4f}")
 
     # integrator, tuning lag and input noise
@@ -130,9 +130,9 @@ def main():
     values = {key: value for key, value in dataclasses.asdict(model).items() if key != "polynomial"}
     (folder / "model_parameters.json").write_text(json.dumps(values, indent=1) + "\n")
 
-    # linear loop at the codes in use
+    # linear loop at the codes that the -3 dbfs record spans, all inside the slowest corner's sweep
     worst = {"pole_radius": 0.0, "peak_ntf": 0.0}
-    for code in (2.0, 7.5, 13.0):
+    for code in (2.5, 7.5, 12.5):
         found = loop.noise_transfer(model, code)
         if code == 7.5:
             print(f"loop_a = {found['a']:.4f}")
