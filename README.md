@@ -5,7 +5,8 @@ second-order continuous-time delta-sigma modulator whose 4-bit quantizer is a 15
 sampled by standard-cell flip-flops at 500 MHz, converting an 8 MHz band. One active-RC integrator drives the VCO,
 whose phase integration lifts the loop to second order. XORs of successive phase samples give 15 bits that drive a
 15-element rppd resistor DAC directly, so the ring's rotation shapes element mismatch, and whose sum is the output
-code (0 to 15, 7.5 at 125 MHz).
+code (0 to 15, 7.5 at 125 MHz). A sinc-squared decimator by 16 in synthesised logic turns the bits into 12-bit words
+at 31.25 MHz.
 
 ```
  vin ─1k(bench)─ Rin ──┬──────────────┐
@@ -16,7 +17,7 @@ code (0 to 15, 7.5 at 125 MHz).
               │    vcm ───(+)                             │ ictl
               │                             15-stage ring + buffers ── p[14:0]
    x[14:0]    └── 15 XOR (on vrefp) ◄── rank 2 (early clock) ◄── rank 1 flip-flops ◄── clk
-                  └──► bits[14:0] to the decimator
+                  └──► bits[14:0] ──► decimator (sinc², /16) ──► data[11:0], valid
 ```
 
 The nominal transfer is inverting, since a high code lowers vint and slows the ring. The mean code is
@@ -105,6 +106,34 @@ samples give element spreads of 0.17 to 0.28 %, OTA offsets of −0.61 to +0.64 
 three corners (SIGNOFF PASS), and both planted faults are caught: the Miller capacitor tied past its resistor misses
 ota_stability, and a ring stage wired to the next but one fails LVS.
 
+## Decimator
+
+rtl/noovar_decimator.sv takes bits[14:0] on the falling edge of clk, in the middle of the window in which they are
+valid, since the early rank clears them about 0.35 ns after each rising edge. A second register on the rising edge
+feeds the popcount. Two 12-bit integrators with wrap-around run at 500 MHz, and a phase counter opens sg13g2_lgcp_1
+one cycle in 16 for the two 12-bit combs, so data[11:0] is 256 times the mean code of a triangle of 31 samples.
+valid is high for one cycle after each new word, from the fourth word after reset.
+
+The testbench (tests/decimator, run by benches/decimator_bench.py in Icarus) drives the bits with the sampler's
+timing and compares every word with the unbounded-integer reference of noovar/decimate.py, for constant codes 0, 7
+and 15, a ramp and the model's -3 dBFS bitstream (tests/cases/model_bitstream.txt, written by
+`python3 -m model.bitstream`). A reset test counts the unknown output bits after reset. The flow (flow/decimator,
+`make decimator`) runs the kit's stock OpenROAD flow at the slow and fast Liberty corners, with the sampler's
+simulated bit timing (noovar/bit_timing.py) as input delays, and benches/decimator_flow.py times the routed result
+at each corner alone with a 5 % derate.
+
+## Model of errors and noise
+
+model/loop.py simulates the continuous-time loop at 40 steps a sample: the summing node with the OTA's finite gain,
+Rz and Cint, the V-to-I's lag, the ring's phase through the tuning polynomial with the stage delays, the XOR count
+of the sampled phase with its fold above 15, and the DAC's elements with the edge charges of rises, falls and
+double flips. Its parameters come from block simulations that the model bench makes at the same corner and
+mismatch sample: the trimmed tuning sweep on the extracted VCO, the edge deck, the integrator's passives and the
+OTA's gain with its loads, the vi_step deck's lags, the noise deck's input-referred density (applied as a seeded
+sequence) and kT/C estimates of the ring's and the clock's jitter. A linear sampled form of the same loop gives the
+pole radius and the peak of the NTF. The bench prints the SNDR of a -3 dBFS sine at 1.526 MHz over 8192 samples
+on the bitstream and at data[11:0], the SFDR, and the SNDR with each error term taken out in turn.
+
 ## Running it
 
 The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with the kit's OSDI models, and
@@ -116,6 +145,7 @@ On a fresh machine:
 ```
 python3 -m pip install -r requirements.txt && $PYTHON_EXE -m pip install gdstk
 make tables && make test && make layout      # kit tables, the tests and the ring VCO's GDS
+make decimator                               # the decimator through the flow, and its power
 make typical                                 # whole modulator at typical, vin = 0.55 V
 ```
 
@@ -136,6 +166,10 @@ Longer runs are make targets outside CI. Their output is committed under doc/run
 | `make reset_level` | vint with the integrator in reset, and in test mode with seven XORs held high, three inputs and corners | build/reset_level |
 | `make local_loops` | phase margins of the V-to-I's booster loops over common-gate currents of 26 to 1 µA, and of the integrator's loop in reset at three inputs, three corners | doc/runs/local_loops.txt |
 | `make fullscale` | dc_codes at vin = 0.35 and 0.85 V at slow_cold | doc/runs/fullscale_slow_cold.txt |
+| `make sine_model` | the model bench at typical, then the model on the transistor sine record's input and length, both spectra | doc/runs/sine_model_typical.txt, doc/plots/sine_spectra.png |
+| `make cosim` | the decimator in Verilator through d_cosim beside the whole modulator at typical, words against the reference decimation of the run's bits | doc/runs/decimator_cosim.txt |
+| `make bit_timing` | the sampler's latest bit change at slow_cold and earliest clearing at fast_hot, the flow's input delays | printed |
+| `make datasheet` | the datasheet's plots from the folders of a signoff run | doc/plots |
 
 Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit f188762, 8 cores, one
 ngspice thread a run, nothing else running). That run took 243.4 CPU minutes and 37 minutes of wall time in all,
@@ -190,6 +224,8 @@ range (signoff/pending) are the cause of all of these but noise.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level `noovar` |
+| rtl/ | the decimator in SystemVerilog |
+| flow/ | the decimator's configuration, constraints and scripts for the stock OpenROAD flow |
 | benches/ | ngspice decks and the command benches that signoff runs |
 | noovar/ | measurement code, the trim procedure and block simulations |
 | model/ | the modulator model |
@@ -208,10 +244,12 @@ range (signoff/pending) are the cause of all of these but noise.
 | vmid | reference | 0.60 V | tuning voltage in open-loop test mode |
 | vrefp, vrefn | reference | 1.20 V, 0 V | DAC references and the XORs' supply |
 | ibias | analog in | 20 µA sunk | bias |
-| clk | digital in | 500 MHz | sampler clock |
-| rst_n | digital in | low active | holds the ring, clears the sampler and resets the integrator |
+| clk | digital in | 500 MHz | sampler and decimator clock |
+| rst_n | digital in | low active | holds the ring, clears the sampler and the decimator, and resets the integrator |
 | test_open | digital in | high active | ties the tuning input to vmid and holds the integrator in reset |
 | trim[4:0] | digital in | | VCO bias trim, mid code 16 |
 | bits[14:0] | digital out | | XOR outputs, buffered, to the decimator |
+| data[11:0] | digital out | | decimator word, 256 times the mean code, at 31.25 MHz |
+| valid | digital out | | high for one clk cycle after each new word |
 | vdd, vddd | supply | 1.14 to 1.26 V | analog and sampler supplies, one rail outside the macro |
 | vss | supply | 0 V | ground |
