@@ -114,6 +114,14 @@ feeds the popcount. Two 12-bit integrators with wrap-around run at 500 MHz, and 
 one cycle in 16 for the two 12-bit combs, so data[11:0] is 256 times the mean code of a triangle of 31 samples.
 valid is high for one cycle after each new word, from the fourth word after reset.
 
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | the modulator's 500 MHz clock |
+| rst_n | in | low active, clears every register |
+| bits[14:0] | in | the modulator's XOR outputs |
+| data[11:0] | out | 256 times the mean code, one word in 16 cycles |
+| valid | out | high for one clk cycle after each new word |
+
 The testbench (tests/decimator, run by benches/decimator_bench.py in Icarus) drives the bits with the sampler's
 timing and compares every word with the unbounded-integer reference of noovar/decimate.py, for constant codes 0, 7
 and 15, a ramp and the model's -3 dBFS bitstream (tests/cases/model_bitstream.txt, written by
@@ -244,12 +252,10 @@ range (signoff/pending) are the cause of all of these but noise.
 | vmid | reference | 0.60 V | tuning voltage in open-loop test mode |
 | vrefp, vrefn | reference | 1.20 V, 0 V | DAC references and the XORs' supply |
 | ibias | analog in | 20 µA sunk | bias |
-| clk | digital in | 500 MHz | sampler and decimator clock |
-| rst_n | digital in | low active | holds the ring, clears the sampler and the decimator, and resets the integrator |
+| clk | digital in | 500 MHz | sampler clock |
+| rst_n | digital in | low active | holds the ring, clears the sampler and resets the integrator |
 | test_open | digital in | high active | ties the tuning input to vmid and holds the integrator in reset |
 | trim[4:0] | digital in | | VCO bias trim, mid code 16 |
 | bits[14:0] | digital out | | XOR outputs, buffered, to the decimator |
-| data[11:0] | digital out | | decimator word, 256 times the mean code, at 31.25 MHz |
-| valid | digital out | | high for one clk cycle after each new word |
 | vdd, vddd | supply | 1.14 to 1.26 V | analog and sampler supplies, one rail outside the macro |
 | vss | supply | 0 V | ground |
