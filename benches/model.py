@@ -165,9 +165,10 @@ def main():
     line = tuple((v, 7.5 + loop.gain_per_volt(model, centre) * (v - centre)) for v in (centre - 0.3, centre, centre + 0.3,
                                                                                          centre + 0.4, centre + 0.5))
     quiet = dict(noise_points=(), ring_jitter_s=0.0, clock_jitter_s=0.0)
-    plain_edges = dict(charge_rise_c=0.0, charge_fall_c=0.0, charge_glitch_c=0.0)
-    terms = {"noise": quiet, "edges": plain_edges, "tuning_bend": dict(tuning_points=line),
-             "all": dict(quiet, **plain_edges, tuning_points=line, element_siemens=(np.mean(elements),) * 15,
+    # a double flip then leaves the charge of a fall and a rise, so the rise and fall terms keep the dac's gain
+    no_hinge = dict(charge_glitch_c=model.charge_rise_c + model.charge_fall_c)
+    terms = {"noise": quiet, "double_flip": no_hinge, "tuning_bend": dict(tuning_points=line),
+             "all": dict(quiet, **no_hinge, tuning_points=line, element_siemens=(np.mean(elements),) * 15,
                          stage_delays=(1.0,) * 15)}
     for name, changes in terms.items():
         variant = dataclasses.replace(model, **changes)
