@@ -18,7 +18,7 @@ from noovar import blocks, codes, cosim, decimate, edges, spice, trim  # noqa: E
 VERILOG = [ROOT / "tests" / "decimator" / "noovar_decimator_cosim.v", ROOT / "rtl" / "noovar_decimator.sv",
            ROOT / "tests" / "cases" / "sg13g2_lgcp_1.v"]
 VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
-SAMPLES = 130
+SAMPLES = 146
 LEAST_WORDS = 3
 # data is read one clock period after valid rises, halfway through the word's 16 cycles
 READ_DELAY = 2e-9

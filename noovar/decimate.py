@@ -11,9 +11,10 @@ from pathlib import Path
 BITS = 15
 RATIO = 16
 WIDTH = 12
+SECTION = 4
 WEIGHTS = [min(i + 1, 2 * RATIO - 1 - i) for i in range(2 * RATIO - 1)]
 FIRST_SAMPLE = 13
-COMBS_BEFORE_VALID = 3
+COMBS_BEFORE_VALID = 4
 
 
 class DecimationError(ValueError):
@@ -85,25 +86,43 @@ def words(values, words_needed=1):
 
 
 def pipeline_words(values, first_bits=None, words_needed=1):
-    """Cycle by cycle through the RTL's registers, with the first integrator wrapped to first_bits when given and
-    every other sum unbounded."""
+    """Cycle by cycle through the RTL's registers: the registered counts, the integrators' 4-bit sections with
+    their registered carries, and the combs behind the integrators' taps. first_bits, when given, narrows the first
+    integrator's high section so that the first integrator wraps at 2 ** first_bits."""
     values = _checked_codes(values, words_needed)
+    if first_bits is not None and not 2 * SECTION <= first_bits <= WIDTH:
+        raise DecimationError(f"the first integrator must keep its two lower {SECTION}-bit sections")
+    high_modulus = 1 << ((WIDTH if first_bits is None else first_bits) - 2 * SECTION)
+    section = 1 << SECTION
     count = word_count(len(values))
     padded = values + [0] * (RATIO * (count + COMBS_BEFORE_VALID + 1))
-    held = code = first = second = phase = 0
-    second_delayed = difference = difference_delayed = 0
+    held = code = phase = 0
+    first = [0, 0, 0]
+    second = [0, 0, 0]
+    first_carry = [0, 0]
+    second_carry = [0, 0]
+    tap = (0,) * 8
+    sample_delayed = difference = difference_delayed = 0
     combs, found = 0, []
     for captured in padded:
         if phase == RATIO - 1:
             word = difference - difference_delayed
-            second_delayed, difference, difference_delayed = second, second - second_delayed, difference
+            low, middle, high, first_middle, first_high, first_carry_middle, carry_low, carry_middle = tap
+            sample = (low + (middle + first_middle + carry_low) * section
+                      + (high + 2 * first_high + first_carry_middle + carry_middle) * section ** 2) % (1 << WIDTH)
+            tap = (*second, first[1], first[2], first_carry[1], *second_carry)
+            sample_delayed, difference, difference_delayed = sample, sample - sample_delayed, difference
             combs += 1
             if combs > COMBS_BEFORE_VALID:
                 found.append(word % (1 << WIDTH))
                 if len(found) == count:
                     break
-        first, second = first + code, second + first
-        if first_bits is not None:
-            first %= 1 << first_bits
+        first_sums = [first[0] + code, first[1] + first_carry[0], first[2] + first_carry[1]]
+        second_sums = [second[0] + first[0], second[1] + first[1] + second_carry[0],
+                       second[2] + first[2] + second_carry[1]]
+        first_carry = [first_sums[0] // section, first_sums[1] // section]
+        second_carry = [second_sums[0] // section, second_sums[1] // section]
+        first = [first_sums[0] % section, first_sums[1] % section, first_sums[2] % high_modulus]
+        second = [total % section for total in second_sums]
         held, code, phase = captured, held, (phase + 1) % RATIO
     return found

@@ -47,6 +47,17 @@ def test_pipeline_matches_the_triangle():
     assert len(decimate.words(values)) == decimate.word_count(700) == 42
 
 
+def test_pipeline_wraps_at_full_scale():
+    values = [15] * 400 + [0] * 100 + [15, 0] * 100
+    assert decimate.pipeline_words(values) == decimate.words(values)
+
+
+def test_pipeline_keeps_the_first_integrators_lower_sections():
+    for bits in (7, 13):
+        with pytest.raises(decimate.DecimationError):
+            decimate.pipeline_words([7] * 300, first_bits=bits)
+
+
 def test_eight_bit_first_integrator_differs():
     values = [7] * 300
     assert decimate.pipeline_words(values, first_bits=12) == decimate.words(values)

@@ -10,6 +10,10 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/noovar_decimator.sv
 export SDC_FILE = $(DECIMATOR_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# ABC's speed script sizes for the typical Liberty, where every path meets, and leaves the popcount and the
+# integrators' 6-bit adders deeper than its area script does
+export ABC_AREA = 1
+
 # repair at both liberty corners, synthesis at typical
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib
