@@ -138,8 +138,9 @@ release:
 	  done; } 2>&1 | tee doc/runs/release.txt
 	test $$(grep -c '^cpu_s = ' doc/runs/release.txt) -eq $$(( $(words $(RELEASE_CORNERS)) * 4 ))
 
-# the decimator through the stock flow at the slow and fast liberty corners, then its power at typical with the
-# model's bitstream (about 4 cpu minutes); benches/decimator_flow.py reads the result
+# the decimator through the stock flow at the slow and fast liberty corners, then its power at typical from a
+# gate-level simulation of the routed netlist on the model's bitstream (about 4 cpu minutes); benches/decimator_flow.py
+# reads the result
 DECIMATOR_BUILD = build/decimator
 DECIMATOR_FLOW = flow/decimator
 DECIMATOR_ODB = $(DECIMATOR_BUILD)/results/ihp-sg13g2/decimator/base/6_final.odb
@@ -150,7 +151,8 @@ $(DECIMATOR_ODB): rtl/noovar_decimator.sv $(addprefix $(DECIMATOR_FLOW)/,config.
 	rm -rf $(DECIMATOR_BUILD) && mkdir -p $(DECIMATOR_BUILD)
 	$(MAKE) -C $(DECIMATOR_BUILD) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(DECIMATOR_FLOW)/config.mk NUM_CORES=2
 
-$(DECIMATOR_BUILD)/power.txt: $(DECIMATOR_ODB) $(BITSTREAM) $(DECIMATOR_FLOW)/power.py $(DECIMATOR_FLOW)/power.tcl noovar/decimator.py
+$(DECIMATOR_BUILD)/power.txt: $(DECIMATOR_ODB) $(BITSTREAM) $(addprefix $(DECIMATOR_FLOW)/,power.py power.tcl delays.tcl) \
+  tests/decimator/noovar_decimator_power_tb.sv noovar/decimator.py noovar/decimate.py
 	$(PYTHON) $(DECIMATOR_FLOW)/power.py --build $(DECIMATOR_BUILD) --bitstream $(BITSTREAM)
 
 # the sampler's bit timing at slow_cold and fast_hot, the decimator's input delays (about a cpu minute each)

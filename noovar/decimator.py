@@ -1,55 +1,60 @@
-"""Readers for the decimator's flow: the bitstream's activity, OpenSTA's slack and power, and the router's reports."""
+"""Readers for the decimator's flow: the gate-level simulation's inputs, OpenSTA's slack, power and activity, and the
+router's reports."""
 
 import re
 from pathlib import Path
 
-import numpy as np
-
 from noovar.spice import NUMBER
-
-BITS = 15
 
 
 class ReportError(RuntimeError):
     pass
 
 
-def read_bitstream(path):
-    """Samples of bits[14:0] as rows of 15 zeros and ones, column k holding bits[k]. Each line of the file holds one
-    sample with bits[14] first, and lines starting with // are comments."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"no bitstream at {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().split("\n"), 1):
+def plain_specify_paths(models):
+    """The kit's cell models with every specify path made unconditional, one a pin pair and edge, for Icarus, which
+    refuses ifnone on an edge-sensitive path. The SDF's unconditional IOPATH entries then set the delays."""
+    lines, inside, seen, paths = [], False, set(), 0
+    for line in models.split("\n"):
         text = line.strip()
-        if not text or text.startswith("//"):
+        if text.startswith("endspecify"):
+            inside = False
+        elif text.startswith("specify"):
+            inside, seen = True, set()
+        elif inside and re.fullmatch(r"if\s*\(.*\)|ifnone", text):
             continue
-        if not re.fullmatch(f"[01]{{{BITS}}}", text):
-            raise ReportError(f"{path}:{number}: expected {BITS} binary digits, got '{text[:40]}'")
-        rows.append([int(digit) for digit in reversed(text)])
-    if len(rows) < 2:
-        raise ReportError(f"{path} holds fewer than two samples")
-    return np.array(rows, dtype=int)
+        elif inside and "=>" in text:
+            found = re.fullmatch(r"(?:if\s*\(.*?\)\s*|ifnone\s+)?(\(.*=>.*\))\s*=\s*(\S.*?)\s*;", text)
+            if not found:
+                raise ReportError(f"unread specify path in the cell models: '{text[:60]}'")
+            key = re.sub(r"\s+", "", found.group(1))
+            if key not in seen:
+                seen.add(key)
+                paths += 1
+                lines.append(f"\t\t{found.group(1)} = {found.group(2)};")
+            continue
+        lines.append(line)
+    if not paths:
+        raise ReportError("the cell models hold no specify path")
+    return "\n".join(lines)
 
 
-def activities(samples):
-    """Per bit, the changes between successive samples per clock cycle and the fraction of samples at one."""
-    samples = np.asarray(samples, dtype=int)
-    if samples.ndim != 2 or samples.shape[1] != BITS or len(samples) < 2:
-        raise ReportError(f"expected at least two samples of {BITS} bits")
-    toggles = np.abs(np.diff(samples, axis=0)).sum(axis=0) / (len(samples) - 1)
-    return [(float(rate), float(duty)) for rate, duty in zip(toggles, samples.mean(axis=0))]
+def sdf_for_icarus(sdf):
+    """OpenSTA's SDF with the header's operating conditions dropped, since they carry no typical value and Icarus
+    reads the typical one. Every delay must hold a typical value (write_sdf -include_typ)."""
+    if not re.search(r"\(IOPATH ", sdf):
+        raise ReportError("the SDF holds no IOPATH delay")
+    if re.search(r"\(-?[\d.]+::-?[\d.]+\)", sdf.split("(CELL", 1)[-1]):
+        raise ReportError("the SDF's delays have no typical values")
+    return re.sub(r"(?m)^\s*\((?:VOLTAGE|PROCESS|TEMPERATURE) [^)]*\)\n", "", sdf)
 
 
-def activity_tcl(samples, period_ns):
-    """OpenSTA commands that set each bits[k] port's transition density and duty, with rst_n held high. The rates
-    go in as densities, since OpenSTA turned the first -activity of a session into an infinite rate."""
-    lines = ["set_power_activity -input_ports [get_ports rst_n] -density 0 -duty 1"]
-    for k, (rate, duty) in enumerate(activities(samples)):
-        lines.append(f"set_power_activity -input_ports [get_ports {{bits[{k}]}}] -density {rate / period_ns:.6f} "
-                     f"-duty {duty:.6f}")
-    return "\n".join(lines) + "\n"
+def count(text, name):
+    """The one value printed as 'name = integer' in a tool's output."""
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\d+)\s*$", text)
+    if len(found) != 1:
+        raise ReportError(f"the output holds {len(found)} lines '{name} = N', not one")
+    return int(found[0])
 
 
 def clock_period_ns(sdc):
@@ -60,15 +65,92 @@ def clock_period_ns(sdc):
     return float(found[0])
 
 
-def total_power_w(report):
-    """Total of OpenSTA's report_power table, in watts: the 'Total' row of internal, switching, leakage, total."""
-    found = re.findall(rf"(?m)^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+100\.0%\s*$", report)
-    if len(found) != 1:
-        raise ReportError(f"expected one 'Total' row in the power report, found {len(found)}")
-    internal, switching, leakage, total = (float(value) for value in found[0])
+GROUPS = ("Sequential", "Combinational", "Clock", "Total")
+
+
+def power_groups(report):
+    """Rows of OpenSTA's report_power table, {group: (internal, switching, leakage, total)} in watts, with the groups
+    adding up to the total."""
+    groups = {}
+    for group in GROUPS:
+        found = re.findall(rf"(?m)^{group}\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%\s*$",
+                           report)
+        if len(found) != 1:
+            raise ReportError(f"expected one '{group}' row in the power report, found {len(found)}")
+        groups[group] = tuple(float(value) for value in found[0])
+    internal, switching, leakage, total = groups["Total"]
     if total <= 0 or abs(internal + switching + leakage - total) > 0.02 * total:
         raise ReportError(f"the power report's total {total:g} W does not add up")
-    return total
+    if abs(sum(groups[group][3] for group in GROUPS[:-1]) - total) > 0.02 * total:
+        raise ReportError("the power report's groups do not add up to its total")
+    return groups
+
+
+def total_power_w(report):
+    """Total of OpenSTA's report_power table, in watts."""
+    return power_groups(report)["Total"][3]
+
+
+def annotated_pins(report):
+    """Pins that report_activity_annotation counts from the VCD. Every pin must be annotated."""
+    vcd = re.findall(r"(?m)^vcd\s+(\d+)\s*$", report)
+    unannotated = re.findall(r"(?m)^unannotated\s+(\d+)\s*$", report)
+    if len(vcd) != 1 or len(unannotated) != 1:
+        raise ReportError("the report holds no single activity annotation count")
+    if int(vcd[0]) == 0 or int(unannotated[0]) != 0:
+        raise ReportError(f"{vcd[0]} pins annotated from the VCD and {unannotated[0]} left unannotated")
+    return int(vcd[0])
+
+
+def clock_densities(report):
+    """Transitions per second that power.tcl prints as 'density NAME = X', at the comb gate, clk and every register's
+    clock pin."""
+    found = re.findall(rf"(?m)^density (\S+) = ({NUMBER})\s*$", report)
+    densities = dict((name, float(value)) for name, value in found)
+    if len(densities) != len(found):
+        raise ReportError("a clock density is printed twice")
+    for name in ("comb_gate/GCLK", "clk"):
+        if name not in densities:
+            raise ReportError(f"no clock density of {name}")
+    return densities
+
+
+def check_clock_rates(densities, period_ns, slow_registers, ratio=16, tolerance=0.02):
+    """clk must toggle twice a period, and the comb gate's output and the clock pins of the registers named by the
+    prefixes in slow_registers once in ratio periods; every other register runs at the full rate."""
+    full = 2 / (period_ns * 1e-9)
+    expected = {"clk": full, "comb_gate/GCLK": full / ratio}
+    registers = [name for name in densities if name not in expected]
+    slow = [name for name in registers if name.startswith(tuple(slow_registers))]
+    if not slow or len(slow) == len(registers):
+        raise ReportError(f"{len(slow)} of {len(registers)} registers are comb registers")
+    for name in registers:
+        expected[name] = full / ratio if name in slow else full
+    for name, rate in expected.items():
+        if abs(densities[name] / rate - 1) > tolerance:
+            raise ReportError(f"{name} toggles {densities[name]:.4g} times a second, expected {rate:.4g}")
+    return len(slow), len(registers) - len(slow)
+
+
+def clock_buffers(report):
+    """Buffers of the built clock tree that power.tcl counts."""
+    found = re.findall(r"(?m)^clock_buffers = (\d+)\s*$", report)
+    if len(found) != 1 or int(found[0]) == 0:
+        raise ReportError("the power run finds no built clock tree")
+    return int(found[0])
+
+
+def power_breakdown(active, idle):
+    """Shares of the total in watts from the power groups of the bitstream's run and of a run with every bit held
+    low. The clock tree is the Clock group, the registers' clocking the idle run's sequential internal power, the
+    leakage the total's, and the logic whatever the data add besides."""
+    total = active["Total"][3]
+    shares = {"clock_tree": active["Clock"][3], "register_clock": idle["Sequential"][0],
+              "leakage": active["Total"][2]}
+    shares["logic"] = total - sum(shares.values())
+    if shares["logic"] < 0 or idle["Total"][3] >= total:
+        raise ReportError(f"the idle run's {idle['Total'][3]:g} W is not below the bitstream's {total:g} W")
+    return shares
 
 
 def slack_ns(report, check):

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 import sys
@@ -9,54 +10,69 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from noovar import decimator  # noqa: E402
 from noovar.decimator import ReportError  # noqa: E402
 
-CASES = Path(__file__).parent / "cases"
 
-POWER = """Group                  Internal  Switching    Leakage      Total
-                          Power      Power      Power      Power (Watts)
-----------------------------------------------------------------
-Sequential             1.200e-03  2.000e-04  5.00e-07   1.400500e-03  60.0%
-Combinational          6.000e-04  3.000e-04  3.00e-07   9.003000e-04  40.0%
-----------------------------------------------------------------
-Total                  1.800e-03  5.000e-04  8.00e-07   2.300800e-03 100.0%
-                          78.2%      21.7%       0.0%
+POWER = """vcd          2048
+unannotated     0
+Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           2.970025e-03 1.434299e-04 7.760310e-08 3.113532e-03  54.1%
+Combinational        3.976365e-04 2.542871e-04 7.690620e-08 6.520005e-04  11.3%
+Clock                1.410797e-03 5.787896e-04 4.086285e-08 1.989628e-03  34.6%
+Macro                0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+Pad                  0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
+------------------------------------------------------------------------
+Total                4.778458e-03 9.765067e-04 1.953722e-07 5.755160e-03 100.0%
+                            83.0%        17.0%         0.0%
+density comb_gate/GCLK = 6.24543e+07
+density clk = 1.00000e+09
+density held[3]$_DFF_PN0_ = 1.00000e+09
+density data[0]$_DFF_PN0_ = 6.24543e+07
+density tap_carry$_DFF_PN0_ = 6.24543e+07
+clock_buffers = 37
+"""
+
+IDLE = POWER.replace("2.970025e-03 1.434299e-04 7.760310e-08 3.113532e-03", "2.026634e-03 1.163530e-05 6.862233e-08 2.038338e-03")
+IDLE = IDLE.replace("3.976365e-04 2.542871e-04 7.690620e-08 6.520005e-04", "6.039847e-06 6.015382e-06 7.584718e-08 1.213108e-05")
+IDLE = IDLE.replace("4.778458e-03 9.765067e-04 1.953722e-07 5.755160e-03", "3.443472e-03 5.964403e-04 1.853323e-07 4.040098e-03")
+
+COMBS = ("tap_", "data")
+
+MODELS = """module sg13g2_xor2_1 (X, A, B);
+\txor (X, A, B);
+\tspecify
+\t\tif ((B == 1'b0))
+\t\t\t(posedge A => (X : A)) = (0.0,0.0);
+\t\tifnone
+\t\t\t(posedge A => (X:A)) = (0.0,0.0);
+\t\tif ((A == 1'b1)) (negedge B => (X : B)) = (0.0,0.0);
+\t\t$width (posedge A, 0.0, 0, notifier);
+\tendspecify
+endmodule
+"""
+
+SDF = """(DELAYFILE
+ (SDFVERSION "3.0")
+ (VOLTAGE 1.200::1.200)
+ (PROCESS "1.000::1.000")
+ (TEMPERATURE 25.000::25.000)
+ (TIMESCALE 1ns)
+ (CELL
+  (CELLTYPE "sg13g2_xor2_1")
+  (INSTANCE _354_)
+  (DELAY
+   (ABSOLUTE
+    (INTERCONNECT _355_/X _397_/A_N (0.0003:0.0003:0.0004) (0.0003:0.0003:0.0004))
+    (IOPATH B X (0.0666:0.0684:0.0702) (0.0592:0.0618:0.0643))
+   )
+  )
+ )
+)
 """
 
 
 def timing(setup, hold):
     return f"check_setup\nsetup_slack_ns = {setup:.4f}\nhold_slack_ns = {hold:.4f}\n"
-
-
-def test_bitstream_columns_and_rates(tmp_path):
-    path = tmp_path / "bits.txt"
-    # bits[14] first: bits[0] toggles every sample, bits[14] is always high, bits[1] once in three changes
-    path.write_text("// header\n100000000000001\n100000000000010\n\n100000000000011\n// tail\n100000000000000\n")
-    samples = decimator.read_bitstream(path)
-    assert samples.shape == (4, 15)
-    rates = decimator.activities(samples)
-    assert rates[0] == pytest.approx((1.0, 0.5))
-    assert rates[14] == pytest.approx((0.0, 1.0))
-    assert rates[1] == pytest.approx((2 / 3, 0.5))
-    assert rates[7] == pytest.approx((0.0, 0.0))
-    text = decimator.activity_tcl(samples, 2.0)
-    assert "{bits[0]}] -density 0.500000 -duty 0.500000" in text
-    assert "{bits[14]}] -density 0.000000 -duty 1.000000" in text
-    assert "{bits[1]}] -density 0.333333 -duty 0.500000" in text
-
-
-def test_recorded_bitstream_case():
-    samples = decimator.read_bitstream(CASES / "bitstream_short.txt")
-    codes = samples.sum(axis=1)
-    assert list(codes[:4]) == [15, 0, 1, 8]
-    assert samples[2, 0] == 1 and samples[3, 14] == 1
-
-
-@pytest.mark.parametrize("text", ["10000000000000\n100000000000000\n", "1000000000000x0\n100000000000000\n",
-                                  "100000000000000\n", "// only a comment\n"])
-def test_garbled_bitstream_fails(tmp_path, text):
-    path = tmp_path / "bits.txt"
-    path.write_text(text)
-    with pytest.raises(ReportError):
-        decimator.read_bitstream(path)
 
 
 def test_clock_period_from_sdc(tmp_path):
@@ -67,17 +83,105 @@ def test_clock_period_from_sdc(tmp_path):
         decimator.clock_period_ns(sdc)
 
 
-def test_missing_bitstream_fails(tmp_path):
-    with pytest.raises(ReportError, match="no bitstream"):
-        decimator.read_bitstream(tmp_path / "absent.txt")
-
-
 def test_power_total():
-    assert decimator.total_power_w(POWER) == pytest.approx(2.3008e-3)
+    assert decimator.total_power_w(POWER) == pytest.approx(5.75516e-3)
     with pytest.raises(ReportError, match="one 'Total'"):
         decimator.total_power_w(POWER.replace("Total ", "Totals "))
     with pytest.raises(ReportError, match="add up"):
-        decimator.total_power_w(POWER.replace("2.300800e-03", "4.600800e-03"))
+        decimator.total_power_w(POWER.replace("5.755160e-03", "1.151032e-02"))
+
+
+def test_power_groups_and_a_missing_group():
+    groups = decimator.power_groups(POWER)
+    assert groups["Clock"] == pytest.approx((1.410797e-3, 5.787896e-4, 4.086285e-8, 1.989628e-3))
+    assert groups["Sequential"][0] == pytest.approx(2.970025e-3)
+    for group in ("Sequential", "Combinational", "Clock"):
+        with pytest.raises(ReportError, match=group):
+            decimator.power_groups("\n".join(line for line in POWER.split("\n") if not line.startswith(group)))
+    with pytest.raises(ReportError, match="groups do not add up"):
+        decimator.power_groups(POWER.replace("1.989628e-03  34.6%", "0.994814e-03  34.6%"))
+
+
+def test_power_breakdown():
+    shares = decimator.power_breakdown(decimator.power_groups(POWER), decimator.power_groups(IDLE))
+    assert shares["clock_tree"] == pytest.approx(1.989628e-3)
+    assert shares["register_clock"] == pytest.approx(2.026634e-3)
+    assert shares["leakage"] == pytest.approx(1.953722e-7)
+    assert shares["logic"] == pytest.approx(5.75516e-3 - 1.989628e-3 - 2.026634e-3 - 1.953722e-7)
+    assert sum(shares.values()) == pytest.approx(5.75516e-3)
+    with pytest.raises(ReportError, match="idle"):
+        decimator.power_breakdown(decimator.power_groups(IDLE), decimator.power_groups(POWER))
+
+
+def test_activity_annotation():
+    assert decimator.annotated_pins(POWER) == 2048
+    with pytest.raises(ReportError, match="unannotated"):
+        decimator.annotated_pins(POWER.replace("unannotated     0", "unannotated     12"))
+    for text in (POWER.replace("vcd          2048", "vcd          0"), "", POWER.replace("unannotated", "left")):
+        with pytest.raises(ReportError):
+            decimator.annotated_pins(text)
+
+
+def test_clock_rates_at_the_gate_and_the_registers():
+    densities = decimator.clock_densities(POWER)
+    assert densities["comb_gate/GCLK"] == pytest.approx(6.24543e7)
+    assert decimator.check_clock_rates(densities, 2.0, COMBS) == (2, 1)
+    with pytest.raises(ReportError, match="comb_gate"):
+        decimator.clock_densities(POWER.replace("density comb_gate/GCLK", "density gate"))
+
+
+@pytest.mark.parametrize("name, density", [("comb_gate/GCLK", 1e9), ("comb_gate/GCLK", 1.25e8), ("clk", 5e8),
+                                           ("data[0]$_DFF_PN0_", 1e9), ("held[3]$_DFF_PN0_", 6.25e7)])
+def test_clock_rate_off_by_a_factor_fails(name, density):
+    densities = decimator.clock_densities(POWER)
+    densities[name] = density
+    with pytest.raises(ReportError, match="toggles"):
+        decimator.check_clock_rates(densities, 2.0, COMBS)
+
+
+def test_clock_rates_need_both_kinds_of_register():
+    densities = decimator.clock_densities(POWER)
+    with pytest.raises(ReportError, match="comb registers"):
+        decimator.check_clock_rates(densities, 2.0, ("none_",))
+    with pytest.raises(ReportError, match="comb registers"):
+        decimator.check_clock_rates(densities, 2.0, ("tap_", "data", "held"))
+
+
+def test_clock_buffers():
+    assert decimator.clock_buffers(POWER) == 37
+    for text in (POWER.replace("clock_buffers = 37", "clock_buffers = 0"), "", POWER + "clock_buffers = 37\n"):
+        with pytest.raises(ReportError, match="clock tree"):
+            decimator.clock_buffers(text)
+
+
+def test_specify_paths_made_unconditional():
+    plain = decimator.plain_specify_paths(MODELS)
+    assert "ifnone" not in plain and "if (" not in plain
+    assert plain.count("(posedge A => (X : A)) = (0.0,0.0);") == 1
+    assert "(negedge B => (X : B)) = (0.0,0.0);" in plain
+    assert "$width (posedge A, 0.0, 0, notifier);" in plain
+    assert "xor (X, A, B);" in plain
+    with pytest.raises(ReportError, match="unread"):
+        decimator.plain_specify_paths(MODELS.replace("(posedge A => (X:A)) = (0.0,0.0);", "(posedge A => (X:A)) = ;"))
+    with pytest.raises(ReportError, match="no specify"):
+        decimator.plain_specify_paths("module m (X);\nendmodule\n")
+
+
+def test_sdf_for_icarus():
+    text = decimator.sdf_for_icarus(SDF)
+    assert "VOLTAGE" not in text and "TEMPERATURE" not in text and "PROCESS" not in text
+    assert "(IOPATH B X (0.0666:0.0684:0.0702) (0.0592:0.0618:0.0643))" in text
+    with pytest.raises(ReportError, match="typical"):
+        decimator.sdf_for_icarus(SDF.replace("(0.0666:0.0684:0.0702)", "(0.0666::0.0702)"))
+    with pytest.raises(ReportError, match="IOPATH"):
+        decimator.sdf_for_icarus(SDF.replace("IOPATH", "PATH"))
+
+
+def test_count():
+    assert decimator.count("words_received = 60\nfailures = 0\n", "failures") == 0
+    for text in ("", "failures = 0\nfailures = 1\n", "failures = x\n"):
+        with pytest.raises(ReportError):
+            decimator.count(text, "failures")
 
 
 @pytest.mark.parametrize("slow, fast", [((-0.40, 0.30), (0.20, 0.05)), ((0.20, 0.05), (-0.40, 0.30))])
@@ -150,3 +254,42 @@ def test_bench_without_routed_result_fails(tmp_path):
     assert done.returncode == 1
     assert "no routed decimator" in done.stderr
     assert "setup_slack_ns" not in done.stdout
+
+
+def load_power():
+    spec = importlib.util.spec_from_file_location("power", Path(__file__).parents[1] / "flow/decimator/power.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_power_without_routed_result_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(Path(__file__).parents[1] / "flow/decimator/power.py"), "--build",
+                           str(tmp_path)], capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "6_final.odb" in done.stderr
+    assert not (tmp_path / "power.txt").exists()
+
+
+def stub_simulation(folder, lines, waves):
+    source = folder / "stub.v"
+    dump = f'$dumpfile("{folder / "bitstream.vcd"}"); $dumpvars(0, stub); #1;' if waves else ""
+    shown = " ".join(f'$display("{line}");' for line in lines)
+    source.write_text(f"module stub; reg x = 0; initial begin {dump} {shown} $finish; end endmodule\n")
+    subprocess.run(["iverilog", "-o", str(folder / "stub.vvp"), str(source)], check=True, timeout=60)
+    return folder / "stub.vvp"
+
+
+def test_power_simulation_needs_its_words_and_its_vcd(tmp_path):
+    power = load_power()
+    rows = [0b000000001111111] * 160
+    program = stub_simulation(tmp_path, ["words_received = 6", "failures = 0"], waves=True)
+    waves, words = power.simulate(program, tmp_path, "bitstream", rows, tmp_path / "typical.sdf")
+    assert words == 6 and waves.is_file()
+    program = stub_simulation(tmp_path, ["words_received = 6", "failures = 0"], waves=False)
+    with pytest.raises(ReportError, match="no VCD"):
+        power.simulate(program, tmp_path, "bitstream", rows, tmp_path / "typical.sdf")
+    for lines in (["words_received = 5", "failures = 0"], ["words_received = 6", "failures = 2"], ["failures = 0"]):
+        program = stub_simulation(tmp_path, lines, waves=True)
+        with pytest.raises(ReportError):
+            power.simulate(program, tmp_path, "bitstream", rows, tmp_path / "typical.sdf")

@@ -1,8 +1,19 @@
-# typical liberty, the routed parasitics and the bitstream's activity at bits[14:0]
+# typical liberty, the routed parasitics and the gate-level simulation's activity
 read_db $::env(DECIMATOR_ODB)
 read_liberty $::env(DECIMATOR_LIBERTY)
 read_sdc $::env(DECIMATOR_SDC)
 read_spef $::env(DECIMATOR_SPEF)
 set_propagated_clock [all_clocks]
-source $::env(DECIMATOR_ACTIVITY)
+read_vcd -scope $::env(DECIMATOR_SCOPE) $::env(DECIMATOR_VCD)
+report_activity_annotation
 report_power -digits 6
+
+# clock rates at the gate and at every register, and the built tree's buffers
+set gate [get_pins comb_gate/GCLK]
+puts "density comb_gate/GCLK = [lindex [get_property $gate activity] 0]"
+puts "density clk = [lindex [get_property [get_ports clk] activity] 0]"
+foreach register [all_registers -cells] {
+  set clock_pin [get_pins -of_objects $register -filter "is_clock == 1"]
+  puts "density [get_full_name $register] = [lindex [get_property $clock_pin activity] 0]"
+}
+puts "clock_buffers = [llength [get_cells clkbuf_*]]"
