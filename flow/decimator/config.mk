@@ -10,8 +10,8 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/noovar_decimator.sv
 export SDC_FILE = $(DECIMATOR_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# ABC's speed script sizes for the typical Liberty, where every path meets, and leaves the popcount and the
-# integrators' 6-bit adders deeper than its area script does
+# ABC's speed script sizes for the typical Liberty, where every path meets, and its popcount came out about 0.4 ns
+# deeper at the slow corner than the area script's
 export ABC_AREA = 1
 
 # repair at both liberty corners, synthesis at typical
@@ -29,9 +29,12 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(DECIMATOR_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(DECIMATOR_FLOW)/fastroute.tcl
 
-# the liberty fanout limit of 8 binds the clock tree too
+# The liberty fanout limit of 8 binds the clock tree too. With 100 um between buffers each root drove 16 leaves.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
+
+# a leaf drives eight flops at most, and the platform's sg13g2_buf_16 there took a third of the power
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 # decap cells break the kit's rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -3,7 +3,7 @@
 module noovar_decimator_power_tb;
 
     localparam real PERIOD = 2.0;
-    localparam real RELEASE = 0.1;
+    localparam real RELEASE = 0.75;
     localparam real CLEAR = 0.5;
     localparam real ARRIVAL = 0.9;
     localparam real CHECK = 1.5;
@@ -70,18 +70,22 @@ module noovar_decimator_power_tb;
 
     // The bits return to zero at the early rank's edge and take the new sample at the late rank's, as the sampler
     // gives them at typical. The waves cover the stimulus from the release of rst_n to its last sample.
+    // rst_n rises late in the clock's high half, so that it reaches the registers after the routed tree's rising
+    // edge (up to about 0.9 ns) and before its falling one. A release just after clk would land ahead of the
+    // delayed edge and start the phase counter a cycle early.
     initial begin
         repeat (4) @(posedge clk);
         #RELEASE rst_n = 1'b1;
         $dumpfile(waves);
         $dumpvars(0, dut);
-        for (int n = 0; n < sample_count; n++) begin
-            #(CLEAR - RELEASE) bits = '0;
-            #(ARRIVAL - CLEAR) bits = samples[n];
+        #(ARRIVAL - RELEASE) bits = samples[0];
+        for (int n = 1; n < sample_count; n++) begin
             @(posedge clk);
-            #RELEASE;
+            #CLEAR bits = '0;
+            #(ARRIVAL - CLEAR) bits = samples[n];
         end
-        #(CHECK);
+        @(posedge clk);
+        #(CHECK + 0.1);
         report();
     end
 
