@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -65,6 +66,9 @@ def test_garbled_inputs_fail(tmp_path):
 
 
 def test_recorded_sine_reads_its_own_figure():
-    settling, recorded = harmonics.read_record(Path(__file__).resolve().parents[1] / "doc" / "runs" / "sine_typical.txt")
+    path = Path(__file__).resolve().parents[1] / "doc" / "runs" / "sine_typical.txt"
+    settling, recorded = harmonics.read_record(path)
     assert len(settling) == 110 and len(recorded) == 512
-    assert harmonics.second_harmonic(recorded, 3, 512)["hd2_dbc"] == pytest.approx(-42.8, abs=0.3)
+    # the fit and the record's own hann-window figure agree within the window's leakage
+    printed = float(re.search(r"(?m)^hd2_dbc = (\S+)$", path.read_text()).group(1))
+    assert harmonics.second_harmonic(recorded, 3, 512)["hd2_dbc"] == pytest.approx(printed, abs=0.3)
