@@ -68,8 +68,9 @@ the design, and no limit of the specification was eased.
      - Power did not close at 4.71 mW against 4.5 mW.
      - serious
      - sg13g2_dfrbpq_1 in the sampler, combs behind a clock gate, OTA at 1.0 mW. Budget 3.75 mW.
-     - dc_codes prints the analog power and the sampler's share. The power row waits for the decimator's estimate
-       (pending).
+     - dc_codes prints the analog power, the sampler's share and power_mw with the routed decimator's figure from a
+       gate-level simulation of its netlist. The decimator alone draws 4.84 mW, 3.07 mW of it in the clock tree and
+       the registers' clocking, so the row is unmet (doc/notes/decimator_power.md, pending).
    * - R8
      - An 8-bit first accumulator in the decimator wraps differently from the 12-bit second one.
      - serious
