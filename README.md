@@ -76,10 +76,13 @@ simulates its extracted netlist, so every figure below that involves the ring us
 
 ## Results
 
-The ring VCO's figures come from its extracted layout (Magic, capacitance only), and every other block is simulated
-from its schematic with junction areas and estimated wire loads. The figures were made by `signoff run` in a clean CI
-run of `.ci/run` on a fresh clone (commit f188762; the run of commit 4881749 gave the same figures). `signoff run` holds each figure to the specification's
-limit and writes its table to `build/signoff/noovar/spec/table.md`. What is not met yet stands in `signoff/pending`.
+The ring VCO's figures come from its extracted layout (Magic, capacitance only), and every other analog block is
+simulated from its schematic with junction areas and estimated wire loads. SNDR and SFDR come from the model of
+errors and noise on the block parameters of the same corner, and the decimator's figures from its routed netlist.
+The figures were made by `signoff run` in a clean CI run of `.ci/run` on a fresh clone (commit 05f9f45).
+`signoff run` holds each figure to the specification's limit and writes its table to
+`build/signoff/noovar/spec/table.md`. What is not met yet stands in `signoff/pending`, and doc/datasheet.md gives
+every row with its margin.
 
 | Row | Limit | Typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -88,23 +91,29 @@ limit and writes its table to `build/signoff/noovar/spec/table.md`. What is not 
 | span of the 64 measured codes | ≤ 4 LSB | 1 to 2 | 1 to 2 | 2 to 4 | dc_codes |
 | vint as the reset switch opens, against vcm | (about 20 mV) | -4.9 to +2.7 mV | -9.0 to +5.7 mV | -2.9 to +3.0 mV | dc_codes |
 | pole radius fitted to vint after release | (0.8) | 0.17 to 0.62 | 0.37 to 0.54 | 0.64 to 0.73 | dc_codes |
-| analog power without the decimator | (4.5 mW with it) | 1.85 to 2.57 mW, sampler 0.66 to 1.00 mW | 1.65 to 2.38 mW | 2.11 to 2.85 mW | dc_codes |
+| analog power without the decimator | | 1.85 to 2.57 mW, sampler 0.66 to 1.00 mW | 1.65 to 2.38 mW | 2.11 to 2.85 mW | dc_codes |
+| power with the decimator | ≤ 4.5 mW | 6.68 to 7.40 mW, unmet (decimator 4.84 mW) | | | dc_codes, make decimator |
 | VCO centre after trim (at 27 C) | ≤ 2 % | 0.574 % (code 13) | 0.185 % (code 24) | 1.202 % (code 7) | vco_trim |
 | trim range down / up (at 27 C) | ≥ 25 % each | 34.5 / 30.3 % | 34.0 / 29.3 % | 35.9 / 32.4 % | vco_trim |
 | VCO centre after trim, five mismatch samples | ≤ 2 % | 0.20 to 1.32 % | | | vco_trim |
-| VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 2.21 % | no figure, the sweep reaches code 12.96 | no figure, a V-to-I device leaves saturation at code 0.5 | model |
+| VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 2.21 % | no figure, a V-to-I device leaves saturation in the sweep | no figure, the same | model |
 | ring start-up from reset, in the modulator | ≤ 20 ns | 0.33 ns | 10.98 ns | 0.25 ns | vco_startup |
-| ring start-up from reset, VCO alone | ≤ 20 ns | | 0.45 ns at the worst corner | | vco.toml |
+| ring start-up from reset, VCO alone | ≤ 20 ns | 0.33 ns | 0.45 ns | 0.26 ns | vco.toml |
 | integrator loop phase margin | ≥ 55° | 61.7° | 59.8° (69.1° at 105 C) | 61.1° | ota_loop |
 | input-referred noise, 8 MHz band | ≤ 60 µV | 111.6 µV, unmet | 128.2 µV, unmet | 101.4 µV, unmet | noise, an estimate from .noise |
-| SNDR, SFDR | ≥ 62 dB, 72 dBc | the model of errors and noise is not built yet | | | |
-| power with the decimator | ≤ 4.5 mW | the decimator is not built yet | | | |
+| SNDR, −3 dBFS at 1.526 MHz | ≥ 62 dB | 45.85 dB, unmet (44.89 to 45.69 dB in five mismatch samples) | 39.02 dB, unmet | 47.37 dB, unmet | model |
+| SFDR (stretch) | ≥ 72 dBc | 46.29 dBc | 39.64 dBc | 47.78 dBc | model |
+| decimator testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | decimator_bench |
+| decimator setup and hold slack, slow and fast Liberty with 5 % derate | ≥ 0 ns | 0.099 ns, 0.116 ns, no routing violation | | | decimator_flow |
 
-The model bench at typical also gives Kvco = 690 MHz/V and a clock-to-DAC delay of 0.48 Ts. Its five mismatch
-samples give element spreads of 0.17 to 0.28 %, OTA offsets of −0.61 to +0.64 mV and ring stage spreads of 4.0 to
-6.3 %, for the SNDR row on mismatch samples. The VCO's own configuration passes DRC, LVS and its start-up row at the
-three corners (SIGNOFF PASS), and both planted faults are caught: the Miller capacitor tied past its resistor misses
-ota_stability, and a ring stage wired to the next but one fails LVS.
+The model bench at typical also gives Kvco = 690 MHz/V, a clock-to-DAC delay of 0.48 Ts, a = 0.46 and b = 0.47,
+and 46.14 dB of SNDR at data[11:0]. Its five mismatch samples give element spreads of 0.17 to 0.28 %, OTA offsets of
+−0.61 to +0.64 mV and ring stage spreads of 4.1 to 6.3 %. The SNDR is set by the double flips' charge: with that
+term alone taken out the model reads 56.85 dB at typical (doc/notes/model_sndr.md). The VCO's own configuration
+passes DRC, LVS and its start-up row at the three corners (SIGNOFF PASS). Three planted faults are caught: the
+Miller capacitor tied past its resistor misses ota_stability, a ring stage wired to the next but one fails LVS, and
+an 8-bit first integrator in the decimator fails decimator_bench. The fourth, the rank skew reversed, moved the
+model's SNDR at typical from 45.85 to 24.52 dB on a patched copy, and waits for release (signoff/pending).
 
 ## Decimator
 
@@ -179,22 +188,27 @@ Longer runs are make targets outside CI. Their output is committed under doc/run
 | `make bit_timing` | the sampler's latest bit change at slow_cold and earliest clearing at fast_hot, the flow's input delays | printed |
 | `make datasheet` | the datasheet's plots from the folders of a signoff run | doc/plots |
 
-Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit f188762, 8 cores, one
-ngspice thread a run, nothing else running). That run took 243.4 CPU minutes and 37 minutes of wall time in all,
-within the budget of 300 CPU minutes. The run before it, of commit 4881749 with the same benches, took 290.7 CPU
-minutes and 43 minutes, so the host's speed moves the same decks by 10 to 40 % from one run to the next.
+Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit 05f9f45, 8 cores, one
+ngspice thread a run, `make cosim` running beside it on one core). That run took 212.5 CPU minutes and 37 minutes of
+wall time in all, within the budget of 360 CPU minutes. Earlier runs of the same decks took 243.4 and 290.7 CPU
+minutes (commits f188762 and 4881749), so the host's speed moves the same decks by 10 to 40 % from one run to the
+next.
 
 | Bench | What it simulates | Runs | CPU a run |
 |---|---|---|---|
-| dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 11.9 to 13.8 min (loop 7.3 to 9.1, DAC line 3.9 to 4.2) |
-| model | trim search, tuning curve with flop loads, edge deck, mismatch spreads in samples | 8 | 6.9 to 8.9 min, about 5.5 min at fast_hot, where the sweep gives no figure; slow_cold stops inside the sweep and prints no CPU |
-| vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 3.0 to 4.6 min at the corners, 1.2 to 2.3 min a mismatch sample |
-| vco_startup | ring from reset release | 3 | 1.1 to 1.5 min |
-| ota_loop | loop gain with the integrator's loads | 4 | 7 to 15 s |
-| noise | .noise from vin to the ring control current | 3 | 4 to 9 s |
-| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 2 min of wall time, start-up 56 to 97 s a corner |
-| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 2.1 CPU min, sampler 1.8 CPU min, gm/ID not timed |
-| make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 59 to 61 min (commits aae9212 and 8cc5250) |
+| dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 9.4 to 10.4 min (loop 5.9 to 6.7, DAC line 3.1 to 3.3) |
+| model | trim search, tuning curve with flop loads, edge deck, integrator passives, OTA gain, vi_step lags, noise density, mismatch spreads in samples, then the model | 8 | 7.7 to 8.7 min (tuning 2.9 to 4.0, edges 2.2 to 2.4, lags 1.4 to 1.5, the model itself 21 to 25 s) |
+| vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 2.4 to 2.9 min at the corners, 0.7 to 1.5 min a mismatch sample |
+| vco_startup | ring from reset release | 3 | 43 to 60 s |
+| ota_loop | loop gain with the integrator's loads | 4 | 6 to 14 s |
+| noise | .noise from vin to the ring control current | 3 | 5 to 8 s |
+| decimator_bench | the decimator's testbench and reset test in Icarus | 1 | 0.5 s |
+| decimator_flow | OpenSTA on the routed decimator at two Liberty corners | 1 | 0.8 s |
+| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 2 min of wall time, start-up 46 to 76 s a corner |
+| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 1.6 CPU min, sampler 1.4 CPU min, gm/ID not timed |
+| make decimator | the stock flow on 2 cores, then the gate-level power run | 1 | not timed apart in CI, 195 CPU s in a run outside it |
+| make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 40 min (commit 6002f68) |
+| make cosim | whole modulator beside the decimator in Verilator, 146 samples (outside CI) | 1 | 24 min (commit 05f9f45) |
 
 ## Crossed corners
 

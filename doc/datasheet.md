@@ -1,0 +1,146 @@
+# Noovar datasheet
+
+Noovar is an IHP SG13G2 hard macro that digitizes the output-voltage error in the sense loop of a digitally
+controlled buck regulator. It is a second-order continuous-time delta-sigma modulator clocked at 500 MHz over an
+8 MHz band. One active-RC integrator drives a 15-stage current-starved ring VCO, whose phase integration gives the
+second order. Standard-cell flip-flops sample the ring, XORs of successive phase samples drive a 15-element rppd DAC
+directly, and their sum is a 4-bit code. A sinc-squared decimator by 16 gives 12-bit words at 31.25 MHz.
+
+```
+ vin ─1k─ Rin ──┬──────────────┐
+                │  Rz    Cint  │
+ 15 x Rdac ─────┼──/\/───||────┤
+     ▲          │    OTA       │ vint         vmid, test_open
+     │          └──(-)  ───────┴──────────────┴── V-to-I ── trim[4:0]
+     │      vcm ───(+)                            │
+     │                       15-stage ring VCO + buffers
+     └── 15 XOR ◄── rank 2 ◄── rank 1 flip-flops ◄── clk
+             └──► bits[14:0] ──► decimator (sinc², /16) ──► data[11:0], valid
+```
+
+The transfer is inverting. The mean code is 7.5 − 20/V · (vin − 0.6 V) over the input range of 0.35 to 0.85 V,
+and data[11:0] is 256 times the mean code over a triangle of 31 samples.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vin | analog in | 0.35 to 0.85 V | input, through a 1 kΩ source |
+| vcm | reference | 0.60 V | integrator common mode |
+| vmid | reference | 0.60 V | tuning voltage in open-loop test mode |
+| vrefp, vrefn | reference | 1.20 V, 0 V | DAC references and the XORs' supply |
+| ibias | analog in | 20 µA sunk | bias |
+| clk | digital in | 500 MHz | sampler and decimator clock |
+| rst_n | digital in | low active | holds the ring, clears the sampler and the decimator, resets the integrator |
+| test_open | digital in | high active | ties the tuning input to vmid and holds the integrator in reset |
+| trim[4:0] | digital in | | VCO bias trim, mid code 16 |
+| bits[14:0] | digital out | | XOR outputs, buffered, to the decimator |
+| data[11:0] | digital out | | decimator word |
+| valid | digital out | | high for one clk cycle after each new word |
+| vdd, vddd | supply | 1.14 to 1.26 V | analog and sampler supplies, one rail outside the macro |
+| vss | supply | 0 V | ground |
+
+## Modes
+
+| Mode | Pins | Behaviour |
+|---|---|---|
+| conversion | rst_n high, test_open low | the loop runs, bits[14:0] carry one code a cycle and data[11:0] one word in 16 cycles |
+| reset | rst_n low | ring stage 0 held, both flop ranks and the decimator cleared, integrator shorted. The integrator opens at the second clock edge after rst_n rises, and the first two codes are discarded. valid rises with the fourth word |
+| open-loop test | test_open high | the tuning input is tied to vmid and the integrator held in reset, so the ring runs at its centre frequency and the codes count it |
+| trim | trim[4:0] | the tuning current scales as (30 + trim)/46, so the centre frequency and Kvco move together |
+
+The part is trimmed once at 27 C in open-loop test mode: the trim procedure picks the code whose mean output code
+over 512 cycles lies nearest 7.5.
+
+## Decimator
+
+The decimator takes bits[14:0] on the falling edge of clk, in the middle of the window in which they are valid, and
+holds them for the rising edge. A two-stage popcount feeds two 12-bit integrators with wrap-around at 500 MHz,
+each cut into three 4-bit sections with registered carries, and the combs behind sg13g2_lgcp_1 resolve the
+sections once in 16 cycles. data[11:0] is exactly the sinc-squared word of the unbounded-integer reference, and valid
+marks each word from the fifth after reset.
+
+| Interface timing | Value | Source |
+|---|---|---|
+| bits[14:0], latest change after the rising edge of clk | 0.951 ns at slow_cold | noovar/bit_timing.py, schematic sampler with its bit buffers |
+| bits[14:0], earliest clearing after the rising edge of clk | 0.350 ns at fast_hot | the same |
+| word k | codes 16 k + 13 to 16 k + 43 after the first falling edge after rst_n rises, triangle weights 1 to 16 to 1 | noovar/decimate.py |
+
+## Characteristics
+
+Every figure below comes from one clean CI run (`.ci/run` on a fresh clone, commit 05f9f45), whose `signoff run`
+holds each to the specification's limit. The ring VCO is extracted from its layout (Magic, capacitance only), every
+other analog block is simulated from its schematic with junction areas and estimated wire loads, SNDR and SFDR come
+from the model of errors and noise on the block parameters of the same corner, and the decimator's figures come from
+its routed netlist. Margin is the worst figure's distance from the limit, negative where the limit is missed.
+
+| Row | Limit | typical | slow_cold | fast_hot | Margin | Source |
+|---|---|---|---|---|---|---|
+| mean code against the model, vin 0.40, 0.55, 0.68, 0.82 V | ≤ 0.3 LSB | 0.003 to 0.077 LSB | 0.001 to 0.085 LSB | 0.009 to 0.119 LSB | 0.181 LSB | dc_codes, schematic, extracted VCO |
+| mean code against 7.5 − 20/V (vin − 0.6 V), typical | ≤ 0.5 LSB | 0.006 to 0.063 LSB | | | 0.438 LSB | dc_codes |
+| mean code against 7.5 − 20/V (vin − 0.6 V) | ≤ 1 LSB | 0.006 to 0.063 LSB | 0.022 to 0.438 LSB | 0.006 to 0.406 LSB | 0.562 LSB | dc_codes |
+| span of the 64 measured codes | ≤ 4 LSB | 1 to 2 | 1 to 2 | 2 to 4 | 0 | dc_codes |
+| power with the decimator, typical | ≤ 4.5 mW | 6.68 to 7.40 mW, unmet | | | −2.90 mW | dc_codes (analog), make decimator (decimator, 4.84 mW) |
+| VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 2.21 % | no figure, a V-to-I device leaves saturation in the sweep | no figure, the same | unmet | model bench, extracted VCO |
+| VCO centre after trim, 27 C | ≤ 2 % | 0.574 % | 0.185 % | 1.202 % | 0.80 % | vco_trim |
+| trim range down | ≥ 25 % | 34.47 % | 34.01 % | 35.90 % | 9.01 % | vco_trim |
+| trim range up | ≥ 25 % | 30.34 % | 29.30 % | 32.37 % | 4.30 % | vco_trim |
+| VCO centre after trim, five mismatch samples | ≤ 2 % | 0.20 to 1.32 % | | | 0.68 % | vco_trim |
+| ring start-up from reset | ≤ 20 ns | 0.33 ns | 10.98 ns | 0.25 ns | 9.02 ns | vco_startup |
+| integrator loop phase margin at slow, 1.14 V, 105 C | ≥ 55° | | 69.1° | | 14.1° | ota_loop |
+| integrator loop phase margin | ≥ 55° | 61.7° | 59.8° | 61.1° | 4.8° | ota_loop |
+| input-referred noise over 8 MHz, an estimate from .noise | ≤ 60 µV | 111.6 µV | 128.2 µV | 101.4 µV | −68.2 µV | noise deck |
+| SNDR, −3 dBFS at 1.526 MHz, bitstream | ≥ 62 dB | 45.85 dB | 39.02 dB | 47.37 dB | −22.98 dB | model |
+| SNDR, five mismatch samples | ≥ 62 dB | 44.89 to 45.69 dB | | | −17.11 dB | model |
+| SFDR (stretch) | ≥ 72 dBc | 46.29 dBc | 39.64 dBc | 47.78 dBc | −32.36 dBc | model |
+| decimator testbench failures | 0 | 0 | | | 0 | decimator_bench, Icarus |
+| decimator unknown outputs after reset | 0 | 0 | | | 0 | decimator_bench, Icarus |
+| decimator setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.099 ns | | | 0.099 ns | decimator_flow, routed netlist |
+| decimator hold slack | ≥ 0 ns | 0.116 ns | | | 0.116 ns | decimator_flow, routed netlist |
+| decimator routing and antenna violations | 0 | 0 | | | 0 | decimator_flow |
+
+The ring VCO's own configuration passes DRC, LVS and its start-up row at the three corners (SIGNOFF PASS). The
+model bench also prints, in the same run:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| SNDR at data[11:0] | 46.14 dB | 39.28 dB | 47.60 dB |
+| HD2 | −46.29 dBc | −39.64 dBc | −47.78 dBc |
+| loop a, b | 0.46, 0.47 | 0.32, 0.38 | 0.64, 0.54 |
+| largest pole radius, codes 2.5 to 12.5 | 0.79 | 0.82 | 0.79 |
+| peak NTF | 1.89 | 1.96 | 2.05 |
+| count range, 0 dBFS sine | 2 to 13 | 2 to 13 | 2 to 13 |
+| SNDR with the double flip's own charge taken out | 56.85 dB | 41.69 dB | 56.61 dB |
+| SNDR with every error term taken out | 68.50 dB | 62.94 dB | 77.30 dB |
+
+The rows that are missed stand in signoff/pending with their cause. SNDR is set by the charge that a double flip
+leaves in the integrator off that of a fall and a rise, along the hinge at c[n] + c[n−1] = 15, and then by the
+thermal noise (doc/notes/model_sndr.md). The power row is missed by the decimator, whose clock tree and register
+clocking alone take 3.07 mW (doc/notes/decimator_power.md).
+
+## Curves
+
+![Model spectrum at the worst corner](plots/model_spectrum.png)
+
+The model's −3 dBFS spectrum at slow_cold, the corner with the lowest SNDR.
+
+![Tuning curves](plots/tuning.png)
+
+The tuning curve of the trimmed V-to-I and extracted ring VCO at each corner and mismatch sample.
+
+![DC transfer](plots/dc_transfer.png)
+
+The mean code of the whole modulator on transistors at the four DC inputs, against the nominal transfer.
+
+![Model against the transistor sine](plots/sine_spectra.png)
+
+The transistor sine at typical (`make sine`, 512 samples at 2.93 MHz, schematic with the extracted VCO) and the model
+on the same input and record (`make sine_model`). The model's second harmonic lies 6.6 dB below the transistors'
+(doc/runs/sine_model_typical.txt).
+
+![Ring VCO layout](vco_layout.png)
+
+The ring VCO with its buffers, 76.5 × 12.1 µm, drawn by layout/noovar_vco.py.
+
+The plots are generated by `make datasheet` (scripts/datasheet_plots.py) from the folders of the CI run above,
+and by `make sine_model`.
