@@ -88,20 +88,13 @@ def read_record(path):
     return rows[:, 0], {name: rows[:, 2 * k + 1] for k, name in enumerate(SIGNALS)}
 
 
-def prefix(corner):
-    """The kit and the cells, with the ring's extracted netlist in place of its schematic when VCO_NETLIST names one."""
-    text = spice.prefix(**corner)
-    netlist = os.environ.get("VCO_NETLIST")
-    return edges.swap_cell(text, "noovar_vco", netlist) if netlist else text
-
-
 def main():
     started = clock.time()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "decimator_cosim")).resolve()
     corner = spice.corner_from_environment()
     vin = float(os.environ.get("SIGNOFF_VIN", "0.55"))
     vdd, vrefp, vcm = corner["vdd"], 1.2, 0.6
-    text = prefix(corner)
+    text = edges.prefix_with_vco(corner)
     print(f"ring = {'extracted' if os.environ.get('VCO_NETLIST') else 'schematic'}")
     print(f"vin = {vin}")
 

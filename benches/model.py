@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import loop  # noqa: E402
-from noovar import blocks, edges, model_blocks, spice, trim, tuning  # noqa: E402
+from noovar import blocks, decimate, edges, model_blocks, spice, trim, tuning  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
@@ -30,9 +30,14 @@ SEED = 7
 
 
 def sinc2_words(codes, ratio=DECIMATION):
-    """data[11:0] without wrap: each word a triangle of 2 ratio - 1 codes, one word every ratio samples."""
-    triangle = np.convolve(np.ones(ratio), np.ones(ratio))
-    return np.convolve(np.asarray(codes, dtype=float), triangle, mode="valid")[::ratio]
+    """data[11:0] without wrap, one word every ratio samples, each the reference's triangle of codes. The record is
+    coherent, so the triangle wraps round its end and the words stay coherent."""
+    codes = np.asarray(codes, dtype=float)
+    if len(codes) % ratio or ratio != decimate.RATIO:
+        raise loop.ModelError(f"a record of {len(codes)} samples gives no whole words of {ratio}")
+    weights = np.asarray(decimate.WEIGHTS, dtype=float)
+    starts = np.arange(0, len(codes), ratio)
+    return np.array([weights @ codes[(start + np.arange(len(weights))) % len(codes)] for start in starts])
 
 
 def table_corner(name, process):

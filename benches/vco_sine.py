@@ -81,13 +81,6 @@ def closed_loop(bend, amplitude=3.54):
     return {"hd2_dbc": found["hd2_dbc"], "phase_deg": harmonics.second_harmonic(record, SIGNAL_BIN, LENGTH)["phase_deg"]}
 
 
-def prefix(corner):
-    """The kit and the cells, with the ring's extracted netlist in place of its schematic when VCO_NETLIST names one."""
-    text = spice.prefix(**corner)
-    netlist = os.environ.get("VCO_NETLIST")
-    return edges.swap_cell(text, "noovar_vco", netlist) if netlist else text
-
-
 def main():
     started = clock.time()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/vco_sine")).resolve()
@@ -95,7 +88,7 @@ def main():
     vdd = corner["vdd"]
     cpu = 0.0
     if "--reuse" not in sys.argv[1:]:
-        log, cpu = spice.run(deck(prefix(corner), vdd), folder, "ring", minutes=60)
+        log, cpu = spice.run(deck(edges.prefix_with_vco(corner), vdd), folder, "ring", minutes=60)
     rows = np.array(spice.read_table(folder / "ring.txt"))
     if rows.ndim != 2 or rows.shape[1] != 2 * (STAGES + 1):
         raise spice.SimulationError(f"{folder}/ring.txt: expected {STAGES + 1} traces")

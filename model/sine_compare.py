@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import dc_codes  # noqa: E402
 from model import loop  # noqa: E402
-from noovar import harmonics, spectrum  # noqa: E402
+from noovar import harmonics, spectrum, spice  # noqa: E402
 from noovar.codes import MeasurementError  # noqa: E402
 
 TS = 2e-9
@@ -119,15 +119,11 @@ def read_transistor_record(path):
 
 def model_netlist(parameters_path):
     """Which VCO the model bench's block simulations used, from the cells that signoff wrote into its folder."""
-    path = Path(parameters_path).parent / "cells.spice"
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing, so the netlist of the model's parameters is unknown")
-    text = path.read_text(errors="replace")
-    if re.search(r"(?m)^\*\s*noovar_vco, extracted", text):
-        return "schematic, with the ring VCO extracted"
-    if re.search(r"(?im)^\.subckt\s+noovar_vco\s", text):
-        return "schematic, ring VCO included"
-    raise MeasurementError(f"{path} holds no noovar_vco")
+    try:
+        extracted = spice.vco_extracted(Path(parameters_path).parent / "cells.spice")
+    except spice.SimulationError as error:
+        raise MeasurementError(str(error)) from error
+    return "schematic, with the ring VCO extracted" if extracted else "schematic, ring VCO included"
 
 
 def read_parameters(path):

@@ -201,6 +201,13 @@ def swap_cell(prefix, cell, netlist):
     return prefix.replace(schematic, f".include {Path(netlist).resolve()}")
 
 
+def prefix_with_vco(corner):
+    """The kit and the cells, with the ring's extracted netlist in place of its schematic when VCO_NETLIST names one."""
+    text = spice.prefix(**corner)
+    netlist = os.environ.get("VCO_NETLIST")
+    return swap_cell(text, "noovar_vco", netlist) if netlist else text
+
+
 def hold_summing_node(text):
     """The deck with the summing node held at vcm by an ideal source in place of the OTA and the integrator."""
     lines = text.split("\n")

@@ -118,6 +118,20 @@ def prefix(**corner):
     return "\n".join(lines) + "\n"
 
 
+def vco_extracted(cells):
+    """True when the cells that signoff wrote into a run's folder hold the ring VCO extracted, False for its
+    schematic."""
+    path = Path(cells)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing, so the run's netlist is unknown")
+    text = path.read_text(errors="replace")
+    if re.search(r"(?m)^\*\s*noovar_vco, extracted", text):
+        return True
+    if re.search(r"(?im)^\.subckt\s+noovar_vco\s", text):
+        return False
+    raise SimulationError(f"{path} holds no noovar_vco")
+
+
 def corner_from_environment():
     """The corner that signoff names, or typical."""
     return {

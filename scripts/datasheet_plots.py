@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import dc, loop  # noqa: E402
+from noovar import spice  # noqa: E402
 
 DEFAULT_SPEC = "build/signoff/noovar/spec"
 LAYOUT_PNG = "doc/vco_layout.png"
@@ -68,15 +69,10 @@ def failure(text):
 
 def netlist(run):
     """Which VCO a run simulated, from the cells that signoff wrote into its folder."""
-    path = run / "cells.spice"
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing, so the run's netlist is unknown")
-    text = path.read_text(errors="replace")
-    if re.search(r"(?m)^\*\s*noovar_vco, extracted", text):
-        return "extracted VCO"
-    if re.search(r"(?im)^\.subckt\s+noovar_vco\s", text):
-        return "schematic VCO"
-    raise DatasheetError(f"{path} holds no noovar_vco")
+    try:
+        return "extracted VCO" if spice.vco_extracted(run / "cells.spice") else "schematic VCO"
+    except spice.SimulationError as error:
+        raise DatasheetError(str(error)) from error
 
 
 def runs(specs, bench):

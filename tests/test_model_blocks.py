@@ -101,3 +101,35 @@ def test_deck_from_bench_drops_the_title_line():
     lines = deck.split("\n")
     assert lines[0] == "* noise for the model" and ".param vrefp=1.2" in lines
     assert not any(line.startswith("input-referred noise from vin") for line in lines)
+
+
+def model_bench():
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parents[1] / "benches/model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_words_of_a_constant_code_are_256_times_it():
+    words = model_bench().sinc2_words(np.full(512, 7.0))
+    assert len(words) == 32 and np.all(words == 1792)
+
+
+def test_words_keep_a_coherent_tone_coherent():
+    bench = model_bench()
+    n = np.arange(8192)
+    codes = 7.5 + 3.5 * np.sin(2 * np.pi * 25 * n / 8192)
+    words = bench.sinc2_words(codes)
+    assert len(words) == 512
+    spectrum = np.abs(np.fft.rfft(words - words.mean()))
+    assert int(np.argmax(spectrum)) == 25
+    # the triangle's gain at 25 cycles of 512 words, against 256 at dc
+    gain = abs(np.sum(np.array(bench.decimate.WEIGHTS) * np.exp(-2j * np.pi * 25 * np.arange(31) / 8192)))
+    assert spectrum[25] * 2 / 512 == pytest.approx(3.5 * gain, rel=1e-6)
+
+
+def test_words_refuse_a_record_of_no_whole_words():
+    with pytest.raises(Exception):
+        model_bench().sinc2_words(np.ones(500))
