@@ -111,8 +111,8 @@ the design, and no limit of the specification was eased.
      - serious
      - The decimator takes bits[14:0] on the falling clock edge, in the middle of their window, and registers them
        again before its popcount. The flow gets the sampler's simulated latest change (0.951 ns at slow_cold) and
-       earliest clearing (0.350 ns at fast_hot) after the rising edge as input delays (noovar/bit_timing.py, the
-       sampler with its bit buffers).
+       earliest clearing (0.350 ns at fast_hot) after the rising edge as input delays (``make bit_timing``, commit
+       108ea86, the schematic sampler with its bit buffers).
      - decimator_flow at the slow and fast Liberty corners with a 5% derate. The capture at the falling edge meets
        setup and hold at both. The d_cosim run with the transistor modulator at typical (``make cosim``,
        doc/runs/decimator_cosim.txt) gave five words equal to the reference decimation of its own bits.

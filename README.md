@@ -206,7 +206,7 @@ next.
 | decimator_flow | OpenSTA on the routed decimator at two Liberty corners | 1 | 0.8 s |
 | vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 2 min of wall time, start-up 46 to 76 s a corner |
 | make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 1.6 CPU min, sampler 1.4 CPU min, gm/ID not timed |
-| make decimator | the stock flow on 2 cores, then the gate-level power run | 1 | not timed apart in CI, 195 CPU s in a run outside it |
+| make decimator | the stock flow on 2 cores, then the gate-level power run | 1 | not timed apart in CI, 195 CPU s in a run outside it (commit 7b1b574) |
 | make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 40 min (commit 6002f68) |
 | make cosim | whole modulator beside the decimator in Verilator, 146 samples (outside CI) | 1 | 24 min (commit 05f9f45) |
 

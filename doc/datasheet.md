@@ -62,8 +62,8 @@ marks each word from the fifth after reset.
 
 | Interface timing | Value | Source |
 |---|---|---|
-| bits[14:0], latest change after the rising edge of clk | 0.951 ns at slow_cold | noovar/bit_timing.py, schematic sampler with its bit buffers |
-| bits[14:0], earliest clearing after the rising edge of clk | 0.350 ns at fast_hot | the same |
+| bits[14:0], latest change after the rising edge of clk | 0.951 ns at slow_cold | `make bit_timing`, commit 108ea86: schematic sampler with its bit buffers, each loaded by sg13g2_buf_1 and 5 fF, its DAC into a summing node held at 0.6 V |
+| bits[14:0], earliest clearing after the rising edge of clk | 0.350 ns at fast_hot | the same run |
 | word k | codes 16 k + 13 to 16 k + 43 after the first falling edge after rst_n rises, triangle weights 1 to 16 to 1 | noovar/decimate.py |
 
 ## Characteristics
