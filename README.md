@@ -79,7 +79,8 @@ simulates its extracted netlist, so every figure below that involves the ring us
 The ring VCO's figures come from its extracted layout (Magic, capacitance only), and every other analog block is
 simulated from its schematic with junction areas and estimated wire loads. SNDR and SFDR come from the model of
 errors and noise on the block parameters of the same corner, and the decimator's figures from its routed netlist.
-The figures were made by `signoff run` in a clean CI run of `.ci/run` on a fresh clone (commit 05f9f45).
+The figures were made by `signoff run` in a clean CI run of `.ci/run` on a fresh clone (commit 4025ae8; the run
+of commit 05f9f45 gave the same figures).
 `signoff run` holds each figure to the specification's limit and writes its table to
 `build/signoff/noovar/spec/table.md`. What is not met yet stands in `signoff/pending`, and doc/datasheet.md gives
 every row with its margin.
@@ -188,24 +189,24 @@ Longer runs are make targets outside CI. Their output is committed under doc/run
 | `make bit_timing` | the sampler's latest bit change at slow_cold and earliest clearing at fast_hot, the flow's input delays | printed |
 | `make datasheet` | the datasheet's plots from the folders of a signoff run | doc/plots |
 
-Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit 05f9f45, 8 cores, one
-ngspice thread a run, `make cosim` running beside it on one core). That run took 212.5 CPU minutes and 37 minutes of
-wall time in all, within the budget of 360 CPU minutes. Earlier runs of the same decks took 243.4 and 290.7 CPU
-minutes (commits f188762 and 4881749), so the host's speed moves the same decks by 10 to 40 % from one run to the
-next.
+Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit 4025ae8, 8 cores, one
+ngspice thread a run, nothing else running). That run took 223.9 CPU minutes and 37 minutes of wall time in all,
+within the budget of 360 CPU minutes. The run of commit 05f9f45, with the same benches and `make cosim` beside it,
+took 212.5 CPU minutes, and earlier runs took 243.4 and 290.7 (commits f188762 and 4881749), so the host's speed
+moves the same decks by 10 to 40 % from one run to the next.
 
 | Bench | What it simulates | Runs | CPU a run |
 |---|---|---|---|
-| dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 9.4 to 10.4 min (loop 5.9 to 6.7, DAC line 3.1 to 3.3) |
-| model | trim search, tuning curve with flop loads, edge deck, integrator passives, OTA gain, vi_step lags, noise density, mismatch spreads in samples, then the model | 8 | 7.7 to 8.7 min (tuning 2.9 to 4.0, edges 2.2 to 2.4, lags 1.4 to 1.5, the model itself 21 to 25 s) |
-| vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 2.4 to 2.9 min at the corners, 0.7 to 1.5 min a mismatch sample |
-| vco_startup | ring from reset release | 3 | 43 to 60 s |
-| ota_loop | loop gain with the integrator's loads | 4 | 6 to 14 s |
-| noise | .noise from vin to the ring control current | 3 | 5 to 8 s |
+| dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 9.9 to 10.9 min (loop 6.1 to 7.4, DAC line 2.9 to 3.5) |
+| model | trim search, tuning curve with flop loads, edge deck, integrator passives, OTA gain, vi_step lags, noise density, mismatch spreads in samples, then the model | 8 | 8.0 to 9.8 min (tuning 2.9 to 3.8, edges 2.2 to 2.7, lags 1.5 to 1.7, the model itself 21 to 33 s) |
+| vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 2.2 to 3.2 min at the corners, 0.8 to 1.5 min a mismatch sample |
+| vco_startup | ring from reset release | 3 | 44 to 62 s |
+| ota_loop | loop gain with the integrator's loads | 4 | 5 to 12 s |
+| noise | .noise from vin to the ring control current | 3 | 4 to 7 s |
 | decimator_bench | the decimator's testbench and reset test in Icarus | 1 | 0.5 s |
 | decimator_flow | OpenSTA on the routed decimator at two Liberty corners | 1 | 0.8 s |
-| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 2 min of wall time, start-up 46 to 76 s a corner |
-| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 1.6 CPU min, sampler 1.4 CPU min, gm/ID not timed |
+| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 2 min of wall time, start-up 51 to 66 s a corner |
+| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 1.7 CPU min, sampler 1.4 CPU min, gm/ID not timed |
 | make decimator | the stock flow on 2 cores, then the gate-level power run | 1 | not timed apart in CI, 195 CPU s in a run outside it (commit 7b1b574) |
 | make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 40 min (commit 6002f68) |
 | make cosim | whole modulator beside the decimator in Verilator, 146 samples (outside CI) | 1 | 24 min (commit 05f9f45) |

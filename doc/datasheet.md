@@ -68,7 +68,8 @@ marks each word from the fifth after reset.
 
 ## Characteristics
 
-Every figure below comes from one clean CI run (`.ci/run` on a fresh clone, commit 05f9f45), whose `signoff run`
+Every figure below comes from one clean CI run (`.ci/run` on a fresh clone, commit 4025ae8, whose figures equal
+those of the run of commit 05f9f45), whose `signoff run`
 holds each to the specification's limit. The ring VCO is extracted from its layout (Magic, capacitance only), every
 other analog block is simulated from its schematic with junction areas and estimated wire loads, SNDR and SFDR come
 from the model of errors and noise on the block parameters of the same corner, and the decimator's figures come from

@@ -1,8 +1,8 @@
 # Decimator power above its budget
 
 The plan gave the decimator about 1.0 mW, and the analog part's 1.85 to 2.57 mW at typical leaves it about 1.9 mW
-under the specification's 4.5 mW. The routed decimator draws 4.84 mW at typical (`make decimator` in the closing CI run of
-commit 05f9f45: a gate-level simulation of the routed netlist with its SDF in Icarus, driven by the model's -3 dBFS
+under the specification's 4.5 mW. The routed decimator draws 4.84 mW at typical (`make decimator` in the CI runs of commits
+05f9f45 and 4025ae8: a gate-level simulation of the routed netlist with its SDF in Icarus, driven by the model's -3 dBFS
 bitstream, read by OpenSTA with the typical Liberty and the routed parasitics).
 
 | Share | Power |

@@ -4,7 +4,7 @@ The model of errors and noise gives 45.85 dB of SNDR at typical for the -3 dBFS 
 specification's 62 dB, with the second harmonic at -46.3 dBc setting it. Slow_cold gives 39.02 dB and fast_hot
 47.37 dB, and the five mismatch samples at typical 44.89 to 45.69 dB.
 
-The model bench runs the same record with one term taken out at a time. In the closing CI run (commit 05f9f45,
+The model bench runs the same record with one term taken out at a time. In the CI runs of commits 05f9f45 and 4025ae8 (
 block parameters of each corner, schematic with the ring VCO extracted):
 
 | Term taken out | typical | slow_cold | fast_hot |
