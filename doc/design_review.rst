@@ -69,15 +69,16 @@ the design, and no limit of the specification was eased.
      - serious
      - sg13g2_dfrbpq_1 in the sampler, combs behind a clock gate, OTA at 1.0 mW. Budget 3.75 mW.
      - dc_codes prints the analog power, the sampler's share and power_mw with the routed decimator's figure from a
-       gate-level simulation of its netlist. The decimator alone draws 4.84 mW, 3.07 mW of it in the clock tree and
-       the registers' clocking, so the row is unmet (doc/notes/decimator_power.md, pending).
+       gate-level simulation of its netlist. The decimator with four banks of the bits and its logic at a quarter of
+       the clock draws 2.75 mW (4.84 mW with every register at 500 MHz), so the row is unmet after three recorded
+       attempts (doc/notes/decimator_power.md, pending).
    * - R8
      - An 8-bit first accumulator in the decimator wraps differently from the 12-bit second one.
      - serious
      - Every integrator and comb is 12 bits with wrap-around arithmetic.
      - decimator_bench: constant codes 0, 7 and 15, a ramp and the model's -3 dBFS bitstream against the
        unbounded-integer reference in Icarus. The fault decimator_first_integrator_8bit narrows the first integrator
-       to 8 bits and fails 105 words, 15 of the 17 at constant 7 among them.
+       to 8 bits and fails 77 words, 10 of the 17 at constant 7 among them.
    * - R9
      - A trim range of 0.71 to 1.27 in current gives less than +25% in frequency once the ring compresses.
      - moderate
@@ -109,12 +110,13 @@ the design, and no limit of the specification was eased.
      - No timing is agreed between bits[14:0] and the decimator. The early rank-2 clock clears the bits about 0.3 ns
        after clk at the fast corner, which a late decimator clock tree can capture as zeros.
      - serious
-     - The decimator takes bits[14:0] on the falling clock edge, in the middle of their window, and registers them
-       again before its popcount. The flow gets the sampler's simulated latest change (0.951 ns at slow_cold) and
+     - The decimator takes bits[14:0] on falling clock edges, in the middle of their window, into four banks in
+       turn, with no logic ahead of them. The flow gets the sampler's simulated latest change (0.951 ns at slow_cold) and
        earliest clearing (0.350 ns at fast_hot) after the rising edge as input delays (``make bit_timing``, commit
        108ea86, the schematic sampler with its bit buffers).
-     - decimator_flow at the slow and fast Liberty corners with a 5% derate. The capture at the falling edge meets
-       setup and hold at both. The d_cosim run with the transistor modulator at typical (``make cosim``,
+     - decimator_flow at the slow and fast Liberty corners with a 5% derate. The capture on the falling edges meets
+       setup and hold at both, and one level of full adders ahead of the banks missed setup by 0.25 ns at the slow
+       corner (doc/notes/decimator_power.md). The d_cosim run with the transistor modulator at typical (``make cosim``,
        doc/runs/decimator_cosim.txt) gave five words equal to the reference decimation of its own bits.
    * - S3
      - The budgeted error powers add to 61.0 to 61.7 dB before jitter and mismatch, and the loop suppression of

@@ -1,8 +1,8 @@
 """Reference decimation of the modulator's bits: the words that rtl/noovar_decimator.sv must give.
 
-codes[0] is the sample that the decimator takes on the first falling clock edge after rst_n rises, with rst_n
-released in the clock's high half. Word k is then the sinc-squared sum of codes[16 k + 13] to codes[16 k + 43], the
-first word that valid marks.
+codes[0] is the sample on bits[14:0] at the first falling clock edge after rst_n rises, with rst_n released in the
+clock's high half. The decimator's first bank takes it and, a cycle later, the next sample over it, so word k is the
+sinc-squared sum of codes[16 k + 1] to codes[16 k + 31], word 0 being the first that valid marks.
 """
 
 import re
@@ -11,10 +11,10 @@ from pathlib import Path
 BITS = 15
 RATIO = 16
 WIDTH = 12
-SECTION = 4
+BANKS = 4
 WEIGHTS = [min(i + 1, 2 * RATIO - 1 - i) for i in range(2 * RATIO - 1)]
-FIRST_SAMPLE = 13
-COMBS_BEFORE_VALID = 4
+FIRST_SAMPLE = 1
+COMBS_BEFORE_VALID = 2
 
 
 class DecimationError(ValueError):
@@ -86,43 +86,42 @@ def words(values, words_needed=1):
 
 
 def pipeline_words(values, first_bits=None, words_needed=1):
-    """Cycle by cycle through the RTL's registers: the registered counts, the integrators' 4-bit sections with
-    their registered carries, and the combs behind the integrators' taps. first_bits, when given, narrows the first
-    integrator's high section so that the first integrator wraps at 2 ** first_bits."""
+    """Falling edge by falling edge through the RTL's registers. Bank 0 takes the first two samples after reset, and
+    then the banks take one sample each in turn. Banks 0 and 1 are counted on the edges of banks 2 and 3, and on bank
+    2's edge the group's sums, with banks 2 and 3 counted as they stand, and both integrators are registered. Once
+    in four groups the combs take the second integrator a cycle and a half later. first_bits, when given, narrows
+    the first integrator so that it wraps at 2 ** first_bits."""
     values = _checked_codes(values, words_needed)
-    if first_bits is not None and not 2 * SECTION <= first_bits <= WIDTH:
-        raise DecimationError(f"the first integrator must keep its two lower {SECTION}-bit sections")
-    high_modulus = 1 << ((WIDTH if first_bits is None else first_bits) - 2 * SECTION)
-    section = 1 << SECTION
+    if first_bits is not None and not 1 <= first_bits <= WIDTH:
+        raise DecimationError(f"the first integrator must hold 1 to {WIDTH} bits, got {first_bits!r}")
+    first_modulus = 1 << (WIDTH if first_bits is None else first_bits)
+    modulus = 1 << WIDTH
     count = word_count(len(values))
     padded = values + [0] * (RATIO * (count + COMBS_BEFORE_VALID + 1))
-    held = code = phase = 0
-    first = [0, 0, 0]
-    second = [0, 0, 0]
-    first_carry = [0, 0]
-    second_carry = [0, 0]
-    tap = (0,) * 8
-    sample_delayed = difference = difference_delayed = 0
+    bank = [0] * BANKS
+    count_first = count_second = 0
+    group_sum = group_weighted = first = second = group = 0
+    sample_delayed = sample_delayed_twice = 0
     combs, found = 0, []
-    for captured in padded:
-        if phase == RATIO - 1:
-            word = difference - difference_delayed
-            low, middle, high, first_middle, first_high, first_carry_middle, carry_low, carry_middle = tap
-            sample = (low + (middle + first_middle + carry_low) * section
-                      + (high + 2 * first_high + first_carry_middle + carry_middle) * section ** 2) % (1 << WIDTH)
-            tap = (*second, first[1], first[2], first_carry[1], *second_carry)
-            sample_delayed, difference, difference_delayed = sample, sample - sample_delayed, difference
+    for edge, code in enumerate(padded):
+        taken = max(edge - 1, 0) % BANKS
+        if taken == 2:
+            first, second = (first + group_sum) % first_modulus, (second + 4 * first + group_weighted) % modulus
+            group_sum = count_first + count_second + bank[2] + bank[3]
+            group_weighted = 3 * count_first + 2 * count_second + bank[2]
+            group = (group + 1) % BANKS
+            count_first = bank[0]
+        elif taken == 3:
+            count_second = bank[1]
+        bank[taken] = code
+
+        # the combs
+        if taken == 2 and group == 2:
+            word = (second - 2 * sample_delayed + sample_delayed_twice) % modulus
+            sample_delayed, sample_delayed_twice = second, sample_delayed
             combs += 1
             if combs > COMBS_BEFORE_VALID:
-                found.append(word % (1 << WIDTH))
+                found.append(word)
                 if len(found) == count:
                     break
-        first_sums = [first[0] + code, first[1] + first_carry[0], first[2] + first_carry[1]]
-        second_sums = [second[0] + first[0], second[1] + first[1] + second_carry[0],
-                       second[2] + first[2] + second_carry[1]]
-        first_carry = [first_sums[0] // section, first_sums[1] // section]
-        second_carry = [second_sums[0] // section, second_sums[1] // section]
-        first = [first_sums[0] % section, first_sums[1] % section, first_sums[2] % high_modulus]
-        second = [total % section for total in second_sums]
-        held, code, phase = captured, held, (phase + 1) % RATIO
     return found

@@ -103,33 +103,39 @@ def annotated_pins(report):
 
 
 def clock_densities(report):
-    """Transitions per second that power.tcl prints as 'density NAME = X', at the comb gate, clk and every register's
-    clock pin."""
+    """Transitions per second that power.tcl prints as 'density NAME = X', at clk, every clock gate's output and every
+    register's clock pin."""
     found = re.findall(rf"(?m)^density (\S+) = ({NUMBER})\s*$", report)
     densities = dict((name, float(value)) for name, value in found)
     if len(densities) != len(found):
         raise ReportError("a clock density is printed twice")
-    for name in ("comb_gate/GCLK", "clk"):
-        if name not in densities:
-            raise ReportError(f"no clock density of {name}")
+    if "clk" not in densities:
+        raise ReportError("no clock density of clk")
+    if not any(name.endswith("/GCLK") for name in densities):
+        raise ReportError("no clock density of a clock gate's output")
     return densities
 
 
-def check_clock_rates(densities, period_ns, slow_registers, ratio=16, tolerance=0.02):
-    """clk must toggle twice a period, and the comb gate's output and the clock pins of the registers named by the
-    prefixes in slow_registers once in ratio periods; every other register runs at the full rate."""
+def check_clock_rates(densities, period_ns, divisions, tolerance=0.02):
+    """clk must toggle twice a period. Every other clock pin toggles at that rate divided by the division of the
+    first prefix in divisions that begins its name, or at the full rate where none does. Each prefix must name a
+    pin, and some register must run at the full rate. Returns {division: pins}."""
     full = 2 / (period_ns * 1e-9)
-    expected = {"clk": full, "comb_gate/GCLK": full / ratio}
-    registers = [name for name in densities if name not in expected]
-    slow = [name for name in registers if name.startswith(tuple(slow_registers))]
-    if not slow or len(slow) == len(registers):
-        raise ReportError(f"{len(slow)} of {len(registers)} registers are comb registers")
-    for name in registers:
-        expected[name] = full / ratio if name in slow else full
+    pins = [name for name in densities if name != "clk"]
+    expected, found = {"clk": full}, {}
+    for name in pins:
+        division = next((value for prefix, value in divisions.items() if name.startswith(prefix)), 1)
+        expected[name] = full / division
+        found[division] = found.get(division, 0) + 1
+    for prefix in divisions:
+        if not any(name.startswith(prefix) for name in pins):
+            raise ReportError(f"no clock pin begins with {prefix}")
+    if found.get(1, 0) == 0:
+        raise ReportError("no register runs at the full rate")
     for name, rate in expected.items():
         if abs(densities[name] / rate - 1) > tolerance:
             raise ReportError(f"{name} toggles {densities[name]:.4g} times a second, expected {rate:.4g}")
-    return len(slow), len(registers) - len(slow)
+    return found
 
 
 def clock_buffers(report):

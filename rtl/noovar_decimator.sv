@@ -8,20 +8,35 @@ module noovar_decimator (
     output logic        valid
 );
 
-    // bits are valid from about 0.9 ns after a rising clock edge until the early rank clears them about 0.3 ns after
-    // the next one, so they are taken on the falling edge, in the middle of that window
-    logic [14:0] captured;
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) captured <= '0;
-        else        captured <= bits;
+    localparam int BANKS = 4;
 
-    logic [14:0] held;
+    // A Johnson count, 00 01 11 10, whose flops toggle every other cycle, opens one bank's clock gate a cycle. Each
+    // bank takes bits[14:0] on the falling edge that ends its gate's pulse, in the middle of the window in which the
+    // sampler holds them, and everything behind the banks runs once in four cycles, since a flop's clock pin at
+    // 500 MHz costs more than its logic. Not even one level of logic fits ahead of the banks at the slow Liberty
+    // corner. Bank 0's gate stays open for the first two cycles after reset, so bank 0 takes the first sample and
+    // then the second over it.
+    logic [1:0] phase;
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) held <= '0;
-        else        held <= captured;
+        if (!rst_n) phase <= '0;
+        else        phase <= {phase[0], ~phase[1]};
 
-    // Popcount in two stages: two seven-bit counts and a spare bit are registered, and their sum goes straight into
-    // the first integrator's low section
+    logic [BANKS-1:0] bank_clk;
+    sg13g2_lgcp_1 bank_gate_0 (.GCLK(bank_clk[0]), .CLK(clk), .GATE(phase == 2'b00));
+    sg13g2_lgcp_1 bank_gate_1 (.GCLK(bank_clk[1]), .CLK(clk), .GATE(phase == 2'b01));
+    sg13g2_lgcp_1 bank_gate_2 (.GCLK(bank_clk[2]), .CLK(clk), .GATE(phase == 2'b11));
+    sg13g2_lgcp_1 bank_gate_3 (.GCLK(bank_clk[3]), .CLK(clk), .GATE(phase == 2'b10));
+
+    logic [14:0] bank [BANKS];
+    for (genvar k = 0; k < BANKS; k++) begin : capture
+        always_ff @(negedge bank_clk[k] or negedge rst_n)
+            if (!rst_n) bank[k] <= '0;
+            else        bank[k] <= bits;
+    end
+
+    // Popcounts. Banks 0 and 1 are counted into registers on the falling edges of banks 2 and 3, before they take
+    // the next group. Bank 2's edge then takes the group's sum and its weighted sum, with banks 2 and 3 counted on
+    // the way, so that every path into these registers has at least three cycles.
     function automatic logic [1:0] full_add(input logic a, input logic b, input logic c);
         return {(a & b) | (c & (a ^ b)), a ^ b ^ c};
     endfunction
@@ -35,104 +50,81 @@ module noovar_decimator (
         return {top, middle[0]};
     endfunction
 
-    logic [2:0] count_low, count_high;
-    logic       count_spare;
-    always_ff @(posedge clk or negedge rst_n)
+    function automatic logic [3:0] popcount(input logic [14:0] x);
+        return 4'(count_seven(x[6:0])) + 4'(count_seven(x[13:7])) + 4'(x[14]);
+    endfunction
+
+    logic [3:0] count_first, count_second;
+    always_ff @(negedge bank_clk[2] or negedge rst_n)
+        if (!rst_n) count_first <= '0;
+        else        count_first <= popcount(bank[0]);
+
+    always_ff @(negedge bank_clk[3] or negedge rst_n)
+        if (!rst_n) count_second <= '0;
+        else        count_second <= popcount(bank[1]);
+
+    logic [3:0] count_third, count_fourth;
+    assign count_third  = popcount(bank[2]);
+    assign count_fourth = popcount(bank[3]);
+
+    logic [5:0] group_sum;
+    logic [6:0] group_weighted;
+    always_ff @(negedge bank_clk[2] or negedge rst_n)
         if (!rst_n) begin
-            count_low   <= '0;
-            count_high  <= '0;
-            count_spare <= 1'b0;
+            group_sum      <= '0;
+            group_weighted <= '0;
         end else begin
-            count_low   <= count_seven(held[6:0]);
-            count_high  <= count_seven(held[13:7]);
-            count_spare <= held[14];
+            group_sum      <= 6'(count_first) + 6'(count_second) + 6'(count_third) + 6'(count_fourth);
+            group_weighted <= 7'(count_first) * 7'd3 + 7'(count_second) * 7'd2 + 7'(count_third);
         end
 
-    // Integrators, 12 bits with wrap-around at the full rate. Each is cut into three 4-bit sections with the carry
-    // between them registered, so section k lags the lowest by k cycles. The second integrator's sections add the
-    // first's sections as they stand, which lag alike, and the 12-bit sum is resolved in the combs.
-    logic [3:0] first_low, first_middle, first_high, second_low, second_middle, second_high;
-    logic       first_carry_low, first_carry_middle, second_carry_low, second_carry_middle;
-    always_ff @(posedge clk or negedge rst_n)
+    // Integrators, 12 bits with wrap-around, four samples at a step: over one group the first grows by the group's
+    // sum, and the second, which adds the first's value ahead of each sample, by four times the first plus the
+    // weighted sum. Their own paths have four cycles.
+    logic [11:0] first, second;
+    always_ff @(negedge bank_clk[2] or negedge rst_n)
         if (!rst_n) begin
-            first_low           <= '0;
-            first_middle        <= '0;
-            first_high          <= '0;
-            first_carry_low     <= 1'b0;
-            first_carry_middle  <= 1'b0;
-            second_low          <= '0;
-            second_middle       <= '0;
-            second_high         <= '0;
-            second_carry_low    <= 1'b0;
-            second_carry_middle <= 1'b0;
+            first  <= '0;
+            second <= '0;
         end else begin
-            {first_carry_low, first_low}        <= 5'(first_low) + 5'(count_low) + 5'(count_high) + 5'(count_spare);
-            {first_carry_middle, first_middle}  <= 5'(first_middle) + 5'(first_carry_low);
-            first_high                          <= first_high + 4'(first_carry_middle);
-            {second_carry_low, second_low}      <= 5'(second_low) + 5'(first_low);
-            {second_carry_middle, second_middle} <= 5'(second_middle) + 5'(first_middle) + 5'(second_carry_low);
-            second_high                         <= second_high + 4'(first_high) + 4'(second_carry_middle);
+            first  <= first + 12'(group_sum);
+            second <= second + (first << 2) + 12'(group_weighted);
         end
 
-    // one cycle in 16 opens the comb clock
-    logic [3:0] phase;
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) phase <= '0;
-        else        phase <= phase + 4'd1;
+    // One group in four opens the comb clock, on the second rising edge after bank 2's falling edge, which leaves
+    // the second integrator's add three half cycles. The phase term makes the path from the group count into the
+    // gate two cycles long (a multicycle path in the constraints).
+    logic [1:0] group_count;
+    always_ff @(negedge bank_clk[2] or negedge rst_n)
+        if (!rst_n) group_count <= '0;
+        else        group_count <= group_count + 2'd1;
 
     logic comb_enable;
-    assign comb_enable = phase == 4'd15;
+    assign comb_enable = phase == 2'b00 && group_count == 2'd2;
 
     logic comb_clk;
     sg13g2_lgcp_1 comb_gate (.GCLK(comb_clk), .CLK(clk), .GATE(comb_enable));
 
-    // Combs, 12 bits with wrap-around, once in 16 cycles. The integrators' sections are taken as they stand, and the
-    // lagging sections are brought up to date in the comb clock's own 16 cycles: the middle one step, the high two.
-    logic [3:0]  tap_second_low, tap_second_middle, tap_second_high, tap_first_middle, tap_first_high;
-    logic        tap_first_carry, tap_second_carry_low, tap_second_carry_middle;
-    logic [11:0] sample;
-    assign sample = 12'(tap_second_low)
-                  + ((12'(tap_second_middle) + 12'(tap_first_middle) + 12'(tap_second_carry_low)) << 4)
-                  + ((12'(tap_second_high) + 12'(tap_first_high) + 12'(tap_first_high) + 12'(tap_first_carry)
-                      + 12'(tap_second_carry_middle)) << 8);
-
-    logic [11:0] sample_delayed, difference, difference_delayed;
-    logic [2:0]  words;
+    // both combs in one step, 12 bits with wrap-around, once in 16 cycles
+    logic [11:0] sample_delayed, sample_delayed_twice;
+    logic [1:0]  words;
     always_ff @(posedge comb_clk or negedge rst_n)
         if (!rst_n) begin
-            tap_second_low          <= '0;
-            tap_second_middle       <= '0;
-            tap_second_high         <= '0;
-            tap_first_middle        <= '0;
-            tap_first_high          <= '0;
-            tap_first_carry         <= 1'b0;
-            tap_second_carry_low    <= 1'b0;
-            tap_second_carry_middle <= 1'b0;
-            sample_delayed          <= '0;
-            difference              <= '0;
-            difference_delayed      <= '0;
-            data                    <= '0;
-            words                   <= '0;
+            sample_delayed       <= '0;
+            sample_delayed_twice <= '0;
+            data                 <= '0;
+            words                <= '0;
         end else begin
-            tap_second_low          <= second_low;
-            tap_second_middle       <= second_middle;
-            tap_second_high         <= second_high;
-            tap_first_middle        <= first_middle;
-            tap_first_high          <= first_high;
-            tap_first_carry         <= first_carry_middle;
-            tap_second_carry_low    <= second_carry_low;
-            tap_second_carry_middle <= second_carry_middle;
-            sample_delayed          <= sample;
-            difference              <= sample - sample_delayed;
-            difference_delayed      <= difference;
-            data                    <= difference - difference_delayed;
-            if (words != 3'd5) words <= words + 3'd1;
+            sample_delayed       <= second;
+            sample_delayed_twice <= sample_delayed;
+            data                 <= second - (sample_delayed << 1) + sample_delayed_twice;
+            if (words != 2'd2) words <= words + 2'd1;
         end
 
-    // valid marks the cycle after each new word, from the fifth word on, since the first four after reset hold the
-    // pipeline's zeros. It is registered so that the comb clock's latency stays off the output path.
+    // valid marks the cycle after each new word, from the third word on, since the first two after reset span the
+    // combs' zeros. It is registered so that the comb clock's latency stays off the output path.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) valid <= 1'b0;
-        else        valid <= comb_enable && words >= 3'd4;
+        else        valid <= comb_enable && words == 2'd2;
 
 endmodule

@@ -18,10 +18,10 @@ def test_weights_form_a_triangle_of_256():
 
 
 def test_staircase_ramp():
-    # code k + 1 from sample 16 k on; word k spans samples 16 k + 13 to 16 k + 43, so weights 1 to 3 fall on code k,
-    # 4 to 16 and 15 to 13 on code k + 1, and 12 to 1 on code k + 2
+    # code k from sample 16 k on; word k spans samples 16 k + 1 to 16 k + 31, so weights 1 to 15 fall on code k and
+    # 16 to 1 on code k + 1
     ramp = [min(n // 16, 15) for n in range(240)]
-    assert decimate.words(ramp)[:8] == [256 * k + 6 * 0 + 172 + 156 for k in range(8)]
+    assert decimate.words(ramp)[:8] == [120 * k + 136 * (k + 1) for k in range(8)]
 
 
 def test_one_sample_later_differs_on_the_ramp():
@@ -52,8 +52,8 @@ def test_pipeline_wraps_at_full_scale():
     assert decimate.pipeline_words(values) == decimate.words(values)
 
 
-def test_pipeline_keeps_the_first_integrators_lower_sections():
-    for bits in (7, 13):
+def test_pipeline_refuses_a_first_integrator_outside_twelve_bits():
+    for bits in (0, 13):
         with pytest.raises(decimate.DecimationError):
             decimate.pipeline_words([7] * 300, first_bits=bits)
 
@@ -68,8 +68,8 @@ def test_eight_bit_first_integrator_differs():
 
 def test_short_input_fails():
     with pytest.raises(decimate.DecimationError):
-        decimate.words([7] * 43)
-    assert len(decimate.words([7] * 44)) == 1
+        decimate.words([7] * 31)
+    assert len(decimate.words([7] * 32)) == 1
     with pytest.raises(decimate.DecimationError):
         decimate.words([7] * 300, words_needed=20)
 

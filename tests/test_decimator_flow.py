@@ -24,11 +24,13 @@ Pad                  0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00   0.0%
 ------------------------------------------------------------------------
 Total                4.778458e-03 9.765067e-04 1.953722e-07 5.755160e-03 100.0%
                             83.0%        17.0%         0.0%
-density comb_gate/GCLK = 6.24543e+07
 density clk = 1.00000e+09
-density held[3]$_DFF_PN0_ = 1.00000e+09
+density bank_gate_2/GCLK = 2.49950e+08
+density comb_gate/GCLK = 6.24543e+07
+density phase[1]$_DFF_PN0_ = 1.00000e+09
+density bank[2][3]$_DFF_PN0_ = 2.49950e+08
 density data[0]$_DFF_PN0_ = 6.24543e+07
-density tap_carry$_DFF_PN0_ = 6.24543e+07
+density sample[4]$_DFF_PN0_ = 6.24543e+07
 clock_buffers = 37
 """
 
@@ -36,7 +38,7 @@ IDLE = POWER.replace("2.970025e-03 1.434299e-04 7.760310e-08 3.113532e-03", "2.0
 IDLE = IDLE.replace("3.976365e-04 2.542871e-04 7.690620e-08 6.520005e-04", "6.039847e-06 6.015382e-06 7.584718e-08 1.213108e-05")
 IDLE = IDLE.replace("4.778458e-03 9.765067e-04 1.953722e-07 5.755160e-03", "3.443472e-03 5.964403e-04 1.853323e-07 4.040098e-03")
 
-COMBS = ("tap_", "data")
+DIVISIONS = {"bank_gate_": 4, "comb_gate": 16, "bank": 4, "sample": 16, "data": 16}
 
 MODELS = """module sg13g2_xor2_1 (X, A, B);
 \txor (X, A, B);
@@ -122,29 +124,34 @@ def test_activity_annotation():
             decimator.annotated_pins(text)
 
 
-def test_clock_rates_at_the_gate_and_the_registers():
+def test_clock_rates_at_the_gates_and_the_registers():
     densities = decimator.clock_densities(POWER)
     assert densities["comb_gate/GCLK"] == pytest.approx(6.24543e7)
-    assert decimator.check_clock_rates(densities, 2.0, COMBS) == (2, 1)
-    with pytest.raises(ReportError, match="comb_gate"):
-        decimator.clock_densities(POWER.replace("density comb_gate/GCLK", "density gate"))
+    assert decimator.check_clock_rates(densities, 2.0, DIVISIONS) == {4: 2, 16: 3, 1: 1}
+    with pytest.raises(ReportError, match="clock gate"):
+        decimator.clock_densities(POWER.replace("/GCLK", "/Q"))
+    with pytest.raises(ReportError, match="clk"):
+        decimator.clock_densities(POWER.replace("density clk", "density clock"))
+    with pytest.raises(ReportError, match="twice"):
+        decimator.clock_densities(POWER + "density data[0]$_DFF_PN0_ = 6.24543e+07\n")
 
 
-@pytest.mark.parametrize("name, density", [("comb_gate/GCLK", 1e9), ("comb_gate/GCLK", 1.25e8), ("clk", 5e8),
-                                           ("data[0]$_DFF_PN0_", 1e9), ("held[3]$_DFF_PN0_", 6.25e7)])
+@pytest.mark.parametrize("name, density", [("comb_gate/GCLK", 1.25e8), ("bank_gate_2/GCLK", 1.25e8),
+                                           ("bank_gate_2/GCLK", 5e8), ("clk", 5e8), ("data[0]$_DFF_PN0_", 1e9),
+                                           ("bank[2][3]$_DFF_PN0_", 1e9), ("phase[1]$_DFF_PN0_", 2.5e8)])
 def test_clock_rate_off_by_a_factor_fails(name, density):
     densities = decimator.clock_densities(POWER)
     densities[name] = density
     with pytest.raises(ReportError, match="toggles"):
-        decimator.check_clock_rates(densities, 2.0, COMBS)
+        decimator.check_clock_rates(densities, 2.0, DIVISIONS)
 
 
-def test_clock_rates_need_both_kinds_of_register():
+def test_clock_rates_need_every_prefix_and_a_full_rate_register():
     densities = decimator.clock_densities(POWER)
-    with pytest.raises(ReportError, match="comb registers"):
-        decimator.check_clock_rates(densities, 2.0, ("none_",))
-    with pytest.raises(ReportError, match="comb registers"):
-        decimator.check_clock_rates(densities, 2.0, ("tap_", "data", "held"))
+    with pytest.raises(ReportError, match="none_"):
+        decimator.check_clock_rates(densities, 2.0, {**DIVISIONS, "none_": 4})
+    with pytest.raises(ReportError, match="full rate"):
+        decimator.check_clock_rates(densities, 2.0, {**DIVISIONS, "phase": 4})
 
 
 def test_clock_buffers():
@@ -282,14 +289,15 @@ def stub_simulation(folder, lines, waves):
 
 def test_power_simulation_needs_its_words_and_its_vcd(tmp_path):
     power = load_power()
+    # 160 samples make ten comb words, of which the first two are the combs' zeros
     rows = [0b000000001111111] * 160
-    program = stub_simulation(tmp_path, ["words_received = 6", "failures = 0"], waves=True)
+    program = stub_simulation(tmp_path, ["words_received = 8", "failures = 0"], waves=True)
     waves, words = power.simulate(program, tmp_path, "bitstream", rows, tmp_path / "typical.sdf")
-    assert words == 6 and waves.is_file()
-    program = stub_simulation(tmp_path, ["words_received = 6", "failures = 0"], waves=False)
+    assert words == 8 and waves.is_file()
+    program = stub_simulation(tmp_path, ["words_received = 8", "failures = 0"], waves=False)
     with pytest.raises(ReportError, match="no VCD"):
         power.simulate(program, tmp_path, "bitstream", rows, tmp_path / "typical.sdf")
-    for lines in (["words_received = 5", "failures = 0"], ["words_received = 6", "failures = 2"], ["failures = 0"]):
+    for lines in (["words_received = 7", "failures = 0"], ["words_received = 8", "failures = 2"], ["failures = 0"]):
         program = stub_simulation(tmp_path, lines, waves=True)
         with pytest.raises(ReportError):
             power.simulate(program, tmp_path, "bitstream", rows, tmp_path / "typical.sdf")

@@ -20,7 +20,10 @@ RESULTS = "results/ihp-sg13g2/decimator/base"
 SDC = ROOT / "flow/decimator/constraint.sdc"
 TESTBENCH = ROOT / "tests/decimator/noovar_decimator_power_tb.sv"
 SCOPE = "noovar_decimator_power_tb/dut"
-COMB_REGISTERS = ("tap_", "sample_delayed", "difference", "data", "words")
+# clock divisions by the first matching prefix of a gate's output or a register's name; phase and valid run at
+# the full rate
+CLOCK_DIVISIONS = {"bank_gate_": 4, "comb_gate": 16, "bank": 4, "count_": 4, "group_": 4, "first": 4, "second": 4,
+                   "sample": 16, "data": 16, "words": 16}
 SECONDS = 600
 
 
@@ -105,7 +108,7 @@ def main():
     for name, (vcd, _) in waves.items():
         report = openroad("power.tcl", folder, f"power_{name}.log", vcd=vcd, scope=SCOPE, **routed)
         decimator.annotated_pins(report)
-        decimator.check_clock_rates(decimator.clock_densities(report), period, COMB_REGISTERS)
+        decimator.check_clock_rates(decimator.clock_densities(report), period, CLOCK_DIVISIONS)
         decimator.clock_buffers(report)
         groups[name] = decimator.power_groups(report)
     shares = decimator.power_breakdown(groups["bitstream"], groups["idle"])

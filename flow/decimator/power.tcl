@@ -8,10 +8,12 @@ read_vcd -scope $::env(DECIMATOR_SCOPE) $::env(DECIMATOR_VCD)
 report_activity_annotation
 report_power -digits 6
 
-# clock rates at the gate and at every register, and the built tree's buffers
-set gate [get_pins comb_gate/GCLK]
-puts "density comb_gate/GCLK = [lindex [get_property $gate activity] 0]"
+# clock rates at clk, the clock gates and every register, and the built tree's buffers
 puts "density clk = [lindex [get_property [get_ports clk] activity] 0]"
+foreach gate [get_cells -filter "ref_name == sg13g2_lgcp_1" *] {
+  set output [get_pins -of_objects $gate -filter "direction == output"]
+  puts "density [get_full_name $output] = [lindex [get_property $output activity] 0]"
+}
 foreach register [all_registers -cells] {
   set clock_pin [get_pins -of_objects $register -filter "is_clock == 1"]
   puts "density [get_full_name $register] = [lindex [get_property $clock_pin activity] 0]"

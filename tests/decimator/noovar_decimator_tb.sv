@@ -99,7 +99,7 @@ module noovar_decimator_tb;
         valid_before = rst_n && valid === 1'b1;
     end
 
-    // words that never came; the last word is out 37 cycles after its last sample
+    // words that never came; the last word is out about ten cycles after its last sample
     initial begin
         @(posedge rst_n);
         #(PERIOD * (sample_count + 64));

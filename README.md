@@ -118,11 +118,12 @@ model's SNDR at typical from 45.85 to 24.52 dB on a patched copy, and waits for 
 
 ## Decimator
 
-rtl/noovar_decimator.sv takes bits[14:0] on the falling edge of clk, in the middle of the window in which they are
-valid, since the early rank clears them about 0.35 ns after each rising edge. A second register on the rising edge
-feeds the popcount. Two 12-bit integrators with wrap-around run at 500 MHz, and a phase counter opens sg13g2_lgcp_1
-one cycle in 16 for the two 12-bit combs, so data[11:0] is 256 times the mean code of a triangle of 31 samples.
-valid is high for one cycle after each new word, from the fourth word after reset.
+rtl/noovar_decimator.sv takes bits[14:0] into four banks in turn, each on a falling edge of clk behind its own
+sg13g2_lgcp_1, in the middle of the window in which the bits are valid, since the early rank clears them about
+0.35 ns after each rising edge. Everything behind the banks runs once in four cycles: the banks' popcounts, a group's
+sum and weighted sum, and two 12-bit integrators with wrap-around that take four samples at a step. Once in 16
+cycles a further clock gate runs both 12-bit combs in one step, so data[11:0] is 256 times the mean code of a
+triangle of 31 samples. valid is high for one cycle after each new word, from the third word after reset.
 
 | Port | Direction | Function |
 |---|---|---|

@@ -54,17 +54,17 @@ over 512 cycles lies nearest 7.5.
 
 ## Decimator
 
-The decimator takes bits[14:0] on the falling edge of clk, in the middle of the window in which they are valid, and
-holds them for the rising edge. A two-stage popcount feeds two 12-bit integrators with wrap-around at 500 MHz,
-each cut into three 4-bit sections with registered carries, and the combs behind sg13g2_lgcp_1 resolve the
-sections once in 16 cycles. data[11:0] is exactly the sinc-squared word of the unbounded-integer reference, and valid
-marks each word from the fifth after reset.
+The decimator takes bits[14:0] into four banks in turn, each on a falling edge of clk, in the middle of the window
+in which they are valid. Behind the banks the popcounts, the group sums and two 12-bit integrators with wrap-around
+run once in four cycles, four samples at a step, and a clock gate runs both 12-bit combs once in 16 cycles.
+data[11:0] is exactly the sinc-squared word of the unbounded-integer reference, and valid marks each word from the
+third after reset.
 
 | Interface timing | Value | Source |
 |---|---|---|
 | bits[14:0], latest change after the rising edge of clk | 0.951 ns at slow_cold | `make bit_timing`, commit 108ea86: schematic sampler with its bit buffers, each loaded by sg13g2_buf_1 and 5 fF, its DAC into a summing node held at 0.6 V |
 | bits[14:0], earliest clearing after the rising edge of clk | 0.350 ns at fast_hot | the same run |
-| word k | codes 16 k + 13 to 16 k + 43 after the first falling edge after rst_n rises, triangle weights 1 to 16 to 1 | noovar/decimate.py |
+| word k | codes 16 k + 1 to 16 k + 31, counted from the first falling edge after rst_n rises, triangle weights 1 to 16 to 1 | noovar/decimate.py |
 
 ## Characteristics
 

@@ -1,25 +1,35 @@
 # Decimator power above its budget
 
 The plan gave the decimator about 1.0 mW, and the analog part's 1.85 to 2.57 mW at typical leaves it about 1.9 mW
-under the specification's 4.5 mW. The routed decimator draws 4.84 mW at typical (`make decimator` in the CI runs of commits
-05f9f45 and 4025ae8: a gate-level simulation of the routed netlist with its SDF in Icarus, driven by the model's -3 dBFS
-bitstream, read by OpenSTA with the typical Liberty and the routed parasitics).
+under the specification's 4.5 mW. The first decimator, with every register on the 500 MHz clock, drew 4.84 mW
+(`make decimator` in the CI runs of commits 05f9f45 and 4025ae8). Every figure below is from `make decimator`: a
+gate-level simulation of the routed netlist with its SDF in Icarus, driven by the model's -3 dBFS bitstream, read by
+OpenSTA with the typical Liberty and the routed parasitics. Slacks are from decimator_flow at the slow and fast
+Liberty corners with a 5 % derate.
 
-| Share | Power |
-|---|---|
-| clock tree, 51 buffers | 1.04 mW |
-| clocking of the registers, every bit held low | 2.02 mW |
-| logic | 1.77 mW |
-| leakage | 0.0002 mW |
+## Cause
 
-A report of the same power run by instance (commit 7b1b574, the same RTL and flow) gives the rest. The clock pins
-cost about 27 uW a flip-flop at 500 MHz, against the 16 uW that the Liberty's internal power of the clock pin alone
-gives. The 30 flip-flops that take bits[14:0] on the falling edge and hold them for the rising edge
-draw about 1.29 mW, the integrators and counts about 1.1 mW, and the combs behind the clock gate about 0.25 mW.
+A sg13g2_dfrbpq_1 costs about 40 uW at 500 MHz, clock pin, output and wire together, and about 10 uW at 125 MHz. The
+first decimator held 70 registers on the full clock: 30 to take and hold the bits, 7 for the counts, 28 in the
+sectioned integrators. Its clock tree took 1.04 mW, the registers' clocking 2.02 mW and the logic 1.77 mW.
 
-The first estimate, 10.5 mW (commit 850c4c1), came from OpenSTA's propagation of the bits' toggle rates, which gave the popcount's
-registers about 8 toggles a cycle. The gate-level activity replaced it.
+## Attempts
 
-The clocking alone is above the budget, so the full-rate part needs fewer registers, for example a front end that runs
-on the falling edge with its outputs retimed once, in place of the second rank of 15 flip-flops (about 0.65 mW), and
-a narrower first stage of the count. The power row stays in signoff/pending until then.
+| Attempt | Power | Slack, setup and hold | Result |
+|---|---|---|---|
+| four banks take the bits in turn on falling edges, behind clock gates on the inverted clock; counts, integrators and the rest at 125 MHz | 2.85 mW | not timed | the banks' 60 registers take 0.87 mW; the integrators' adders run a quarter as often |
+| the popcount ahead of the banks, so that they hold 4-bit codes, taken on the rising edge | 2.45 mW | -0.58 ns, slow corner | the 15-bit popcount takes 2.1 ns at the slow Liberty, past the bits' window |
+| one level of full adders ahead of the banks, 10 bits a bank, on falling edges | 2.76 mW | -0.25 ns into the banks, slow corner | even one full adder does not fit between the bits' latest change and the falling edge |
+| raw banks on the falling edges of four gated clocks, two banks counted into registers and two counted on the way into the group sums, both combs in one step | 2.75 mW | +0.077 ns, +0.121 ns | in the product; clock tree 0.74 mW, registers' clocking 0.87 mW, logic 1.13 mW |
+| the same with the bank gates on the inverted clock | 2.87 mW | -0.27 ns, slow corner | more logic power after placement, not kept |
+
+Two flow settings were tried on the popcount-first netlist and left out: a core utilization of 60 % and a placement
+density of 0.75 (2.51 against 2.47 mW), and no input buffers, whose gate-level simulation did not finish.
+
+## Where it stands
+
+The decimator now draws 2.75 mW, so the row reads about 4.6 to 5.3 mW against 4.5 mW. The 60 bank registers take
+0.66 mW and the 105 clock inverters that the flow places at the falling-edge registers another 0.12 mW, the clock
+buffers of the four bank trees 0.31 mW and the 500 MHz tree 0.20 mW. Taking 15 bits every 2 ns costs about 0.6 mW in
+any arrangement of these registers, so a decimator within 1.9 mW needs the count from the sampler's own ranks, or a
+sampler that gives the code in fewer bits, rather than a different arrangement of the logic.
