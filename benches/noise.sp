@@ -1,4 +1,4 @@
-input-referred noise from vin to the ring control current
+input-referred noise from vin to the ring's stage currents
 
 * supplies and references
 vsupply vdd 0 {vdd}
@@ -67,10 +67,51 @@ vring_reset ring_reset 0 0
 + v(xvco.n7)={vdd} v(xvco.n8)=0 v(xvco.n9)={vdd} v(xvco.n10)=0 v(xvco.n11)={vdd} v(xvco.n12)=0 v(xvco.n13)={vdd} v(xvco.n14)=0
 xvi vint vmid test_open 0 0 0 0 trim_high ictl ivi_load vdd 0 noovar_vi
 vsense ictl ictl_vco 0
-* the control current as a voltage for .noise, through a noiseless transresistance
-hsense control 0 vsense 1k
 xvco ictl_vco ring_reset p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 vdd 0 noovar_vco
 xwictl ictl 0 cparasitic c=8f
+
+* stage currents
+* A held ring carries no starving current, so fifteen starving devices of each kind sit on the ring's buses with
+* their drains held mid-swing, one for each stage. The pmos bus vbp is a net inside the vco and is reached by its
+* flattened name, which keeps the extracted cell whole.
+vhalf half 0 {vdd/2}
+vprobe_p drain_p half 0
+vprobe_n half drain_n 0
+xprobe_p0 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p1 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p2 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p3 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p4 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p5 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p6 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p7 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p8 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p9 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p10 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p11 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p12 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p13 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_p14 drain_p xvco.vbp vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xprobe_n0 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n1 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n2 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n3 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n4 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n5 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n6 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n7 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n8 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n9 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n10 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n11 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n12 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n13 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xprobe_n14 drain_n ictl_vco 0 0 sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* ring frequency for .noise, through a noiseless behavioural source
+* Each stage's rise takes its charge from the pmos and its fall the same charge from the nmos, so the period goes as
+* 1/Ip + 1/In and the frequency as Ip In/(Ip + In); at equal currents df/f is half of dIp/Ip plus half of dIn/In.
+bring control 0 v = 1e6*i(vprobe_p)*i(vprobe_n)/(i(vprobe_p) + i(vprobe_n))
 
 .control
 set num_threads=1
@@ -81,7 +122,7 @@ op
 
 * ota, bias and v-to-i operating points
 let outside = 0
-foreach device n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink_bias.nsg13_lv_nmos n.xvi.xpbias.nsg13_lv_pmos n.xvi.xbooster_load.nsg13_lv_pmos n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xfloor.nsg13_lv_pmos n.xvi.xsink.nsg13_lv_nmos n.xvi.xbooster.nsg13_lv_nmos n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos n.xvi.xreplica_diode.nsg13_lv_pmos n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xcascode_load.nsg13_lv_pmos n.xvi.xcascode_diode.nsg13_lv_nmos n.xvi.xcascode_foot.nsg13_lv_nmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos
+foreach device n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink_bias.nsg13_lv_nmos n.xvi.xpbias.nsg13_lv_pmos n.xvi.xbooster_load.nsg13_lv_pmos n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xfloor.nsg13_lv_pmos n.xvi.xsink.nsg13_lv_nmos n.xvi.xbooster.nsg13_lv_nmos n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos n.xvi.xreplica_diode.nsg13_lv_pmos n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xcascode_load.nsg13_lv_pmos n.xvi.xcascode_diode.nsg13_lv_nmos n.xvi.xcascode_foot.nsg13_lv_nmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos n.xprobe_p0.nsg13_lv_pmos n.xprobe_n0.nsg13_lv_nmos
   let vgs = abs(@{$device}[vgs])
   let vds = abs(@{$device}[vds])
   let vdsat = abs(@{$device}[vdss])
@@ -105,77 +146,37 @@ let ota_power_mw = 1e3*v(vdd)*(i(vota) + i(viota))
 print v(vint) v(sum) v(vin)
 print bias_ota_ua bias_vi_ua ota_power_mw
 
-* devices ranked after the noise run
-* the dac's elements and the xors each stay below 4 uV and are left out of the list, and the ring's master is
-* extracted, so its devices carry other names
-set contributors = ( n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos )
-set contributors = ( $contributors n.xota.xdrive.nsg13_lv_pmos n.xota.xsink.nsg13_lv_nmos n.xota.xrc.nr1 n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos )
-set contributors = ( $contributors n.xrc.xrin.nr1 n.xrc.xrz.nr1 n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink_bias.nsg13_lv_nmos n.xvi.xpbias.nsg13_lv_pmos n.xvi.xbooster_load.nsg13_lv_pmos )
-set contributors = ( $contributors n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xfloor.nsg13_lv_pmos n.xvi.xselect.nsg13_lv_nmos n.xvi.xtest_select.nsg13_lv_nmos n.xvi.xsink.nsg13_lv_nmos n.xvi.xbooster.nsg13_lv_nmos )
-set contributors = ( $contributors n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_select.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos n.xvi.xreplica_diode.nsg13_lv_pmos )
-set contributors = ( $contributors n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xcascode_load.nsg13_lv_pmos )
-set contributors = ( $contributors n.xvi.xcascode_diode.nsg13_lv_nmos n.xvi.xcascode_foot.nsg13_lv_nmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xbase_switch.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos )
-set contributors = ( $contributors n.xvi.xtrim_switch4.nsg13_lv_pmos n.xvi.xbias_degeneration.nr1 n.xvi.xsink_bias_degeneration.nr1 n.xvi.xsink_degeneration.nr1 n.xvi.xreplica_sink_degeneration.nr1 n.xvi.xclamp_degeneration.nr1 )
-set contributors = ( $contributors n.xvi.xresistor.nr1 n.xvi.xtest_resistor.nr1 n.xvi.xreplica_resistor.nr1 n.xvi.xreplica_diode_degeneration.nr1 n.xvi.xreplica_mirror_degeneration.nr1 )
+* ring bias at the stage currents
+let ictl_ua = 1e6*i(vsense)
+let stage_p_ua = 1e6*i(vprobe_p)/15
+let stage_n_ua = 1e6*i(vprobe_n)/15
+let weight_p = stage_n_ua/(stage_p_ua + stage_n_ua)
+let weight_n = stage_p_ua/(stage_p_ua + stage_n_ua)
+print ictl_ua stage_p_ua stage_n_ua weight_p weight_n
+* the pmos mirror returns a stage's nmos current, so the kinds agree within a factor of 2 unless vbp was lost
+if stage_n_ua < 1
+  set refused = "the stages carry $&stage_n_ua uA"
+end
+if stage_p_ua < 0.5*stage_n_ua
+  set refused = "the pmos stages carry $&stage_p_ua uA against $&stage_n_ua uA"
+end
+if stage_p_ua > 2*stage_n_ua
+  set refused = "the pmos stages carry $&stage_p_ua uA against $&stage_n_ua uA"
+end
 
 * in-band input noise
-* the last argument keeps each device's spectrum for the contributor list
+* the last argument keeps each device's spectrum, which benches/noise_post.py ranks
 noise v(control) vsignal dec 50 1k 8meg 1
 setplot noise1
+set filetype=binary
+write noise_spectra.raw
 let density = inoise_spectrum
 let total = integ(density*density)
 let input_noise_uvrms = 1e6*sqrt(total[length(total) - 1])
 let input_density_nv = 1e9*sqrt(total[length(total) - 1]/(frequency[length(frequency) - 1] - frequency[0]))
 print input_density_nv
 
-* five largest contributors, input-referred over the band
-if $?contributors
-  let gain = onoise_spectrum/inoise_spectrum
-  let count = 0
-  foreach device $contributors
-    let count = count + 1
-  end
-  let contribution = vector(count)
-  let k = 0
-  foreach device $contributors
-    let share = 0*gain
-    let share = onoise_$device/gain
-    let share_total = integ(share*share)
-    let contribution[k] = 1e6*sqrt(share_total[length(share_total) - 1])
-    if contribution[k] = 0
-      set refused = "no noise spectrum for $device"
-    end
-    let k = k + 1
-  end
-  let rank = 1
-  while rank <= 5
-    if rank > count
-      break
-    end
-    let largest = -1
-    let index = 0
-    let k = 0
-    while k < count
-      if contribution[k] > largest
-        let largest = contribution[k]
-        let index = k
-      end
-      let k = k + 1
-    end
-    let k = 0
-    foreach device $contributors
-      if k = index
-        set leader = $device
-      end
-      let k = k + 1
-    end
-    echo "contributor $&rank $leader $&largest uV"
-    let contribution[index] = -1
-    let rank = rank + 1
-  end
-end
-
-echo "input_noise_uvrms is an estimate from .noise, input-referred from 1 kHz to 8 MHz at the ring control current"
+echo "input_noise_uvrms is an estimate from .noise, input-referred from 1 kHz to 8 MHz at the ring's stage currents"
 if $?refused
   echo "input noise refused, $refused"
 else

@@ -1,19 +1,17 @@
 import math
-import re
-from pathlib import Path
 
+import numpy as np
 import pytest
 
-from noovar import spice
+from noovar import noise, spice
 from test_noise_known import BOLTZMANN, CASES, network_deck
 
-CONTRIBUTOR = re.compile(r"(?m)^contributor (\d+) (\S+) (\S+) uV")
 
-
-def ranking(folder, names):
-    deck = network_deck(CASES / "noise_divider.sp", [f"set contributors = ( {' '.join(names)} )"])
-    log, _ = spice.run(deck, folder, "noise")
-    return log, spice.values(log), CONTRIBUTOR.findall(log)
+def divider_shares(folder):
+    log, _ = spice.run(network_deck(CASES / "noise_divider.sp"), folder, "noise")
+    found = spice.values(log)
+    names, values = noise.read_raw(folder / "noise_spectra.raw")
+    return found, noise.shares(*noise.device_spectra(names, values))
 
 
 def expected_uv(found):
@@ -26,21 +24,32 @@ def expected_uv(found):
     return 1e6 * math.sqrt(four_kt * series * band), 1e6 * math.sqrt(four_kt * series ** 2 / shunt * band)
 
 
-@pytest.mark.parametrize("names", [["n.xseries.nr1", "n.xshunt.nr1"], ["n.xshunt.nr1", "n.xseries.nr1"]])
-def test_divider_ranks_series_resistor_first(tmp_path, names):
-    _, found, ranked = ranking(tmp_path, names)
+def test_divider_ranks_series_resistor_first(tmp_path):
+    found, shares = divider_shares(tmp_path)
     series_uv, shunt_uv = expected_uv(found)
-    assert [name for _, name, _ in ranked] == ["n.xseries.nr1", "n.xshunt.nr1"]
-    assert [int(rank) for rank, _, _ in ranked] == [1, 2]
-    assert float(ranked[0][2]) == pytest.approx(series_uv, rel=0.02)
-    assert float(ranked[1][2]) == pytest.approx(shunt_uv, rel=0.02)
+    ranked = noise.ranked(shares)
+    assert [device for device, _, _ in ranked] == ["n.xseries.nr1", "n.xshunt.nr1"]
+    assert ranked[0][1] == pytest.approx(series_uv, rel=0.02)
+    assert ranked[1][1] == pytest.approx(shunt_uv, rel=0.02)
+    assert noise.check_sum(shares, found["input_noise_uvrms"]) == pytest.approx(found["input_noise_uvrms"], rel=1e-3)
 
 
-def test_missing_device_gives_no_figure(tmp_path):
-    # ngspice's own error stops the run here; inside signoff the deck refuses the figure as well
-    try:
-        log, found, _ = ranking(tmp_path, ["n.xseries.nr1", "n.xnothere.nr1"])
-    except spice.SimulationError:
-        return
-    assert "input_noise_uvrms" not in found
-    assert "no noise spectrum for n.xnothere.nr1" in log
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_ranking_does_not_follow_the_listing(order):
+    values = {"a": (3.0, 0.1), "b": (7.0, 0.5)}
+    ranked = noise.ranked({name: values[name] for name in order})
+    assert [device for device, _, _ in ranked] == ["b", "a"]
+
+
+def test_missing_spectra_fail(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        noise.read_raw(tmp_path / "noise_spectra.raw")
+
+
+def test_devices_that_miss_the_total_fail():
+    shares = {"a": (3.0, 0.0), "b": (4.0, 0.0)}
+    assert noise.check_sum(shares, 5.0) == pytest.approx(5.0)
+    with pytest.raises(spice.SimulationError):
+        noise.check_sum(shares, 10.0)
+    with pytest.raises(spice.SimulationError):
+        noise.check_sum(shares, 0.0)
