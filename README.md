@@ -101,7 +101,7 @@ every row with its margin.
 | ring start-up from reset, in the modulator | ≤ 20 ns | 0.33 ns | 10.98 ns | 0.25 ns | vco_startup |
 | ring start-up from reset, VCO alone | ≤ 20 ns | 0.33 ns | 0.45 ns | 0.26 ns | vco.toml |
 | integrator loop phase margin | ≥ 55° | 61.7° | 59.8° (69.1° at 105 C) | 61.1° | ota_loop |
-| input-referred noise, 8 MHz band | ≤ 60 µV | 111.6 µV, unmet | 128.2 µV, unmet | 101.4 µV, unmet | noise, an estimate from .noise |
+| input-referred noise, 8 MHz band | ≤ 60 µV | 113.4 µV, unmet | 130.6 µV, unmet | 102.8 µV, unmet | noise, an estimate from .noise at the ring's stage currents |
 | SNDR, −3 dBFS at 1.526 MHz | ≥ 62 dB | 45.85 dB, unmet (44.89 to 45.69 dB in five mismatch samples) | 39.02 dB, unmet | 47.37 dB, unmet | model |
 | SFDR (stretch) | ≥ 72 dBc | 46.29 dBc | 39.64 dBc | 47.78 dBc | model |
 | decimator testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | decimator_bench |
@@ -203,7 +203,7 @@ moves the same decks by 10 to 40 % from one run to the next.
 | vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 2.2 to 3.2 min at the corners, 0.8 to 1.5 min a mismatch sample |
 | vco_startup | ring from reset release | 3 | 44 to 62 s |
 | ota_loop | loop gain with the integrator's loads | 4 | 5 to 12 s |
-| noise | .noise from vin to the ring control current | 3 | 4 to 7 s |
+| noise | .noise from vin to the ring's stage currents, then every device ranked | 3 | 5 to 8 s |
 | decimator_bench | the decimator's testbench and reset test in Icarus | 1 | 0.5 s |
 | decimator_flow | OpenSTA on the routed decimator at two Liberty corners | 1 | 0.8 s |
 | vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 2 min of wall time, start-up 51 to 66 s a corner |
