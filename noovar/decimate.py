@@ -89,7 +89,7 @@ def pipeline_words(values, first_bits=None, words_needed=1):
     """Falling edge by falling edge through the RTL's registers. Bank 0 takes the first two samples after reset, and
     then the banks take one sample each in turn. Banks 0 and 1 are counted on the edges of banks 2 and 3, and on bank
     2's edge the group's sums, with banks 2 and 3 counted as they stand, and both integrators are registered. Once
-    in four groups the combs take the second integrator a cycle and a half later. first_bits, when given, narrows
+    in four groups the combs take the second integrator two and a half cycles later. first_bits, when given, narrows
     the first integrator so that it wraps at 2 ** first_bits."""
     values = _checked_codes(values, words_needed)
     if first_bits is not None and not 1 <= first_bits <= WIDTH:

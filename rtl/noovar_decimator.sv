@@ -27,12 +27,23 @@ module noovar_decimator (
     sg13g2_lgcp_1 bank_gate_2 (.GCLK(bank_clk[2]), .CLK(clk), .GATE(phase == 2'b11));
     sg13g2_lgcp_1 bank_gate_3 (.GCLK(bank_clk[3]), .CLK(clk), .GATE(phase == 2'b10));
 
-    logic [14:0] bank [BANKS];
-    for (genvar k = 0; k < BANKS; k++) begin : capture
-        always_ff @(negedge bank_clk[k] or negedge rst_n)
-            if (!rst_n) bank[k] <= '0;
-            else        bank[k] <= bits;
-    end
+    // one vector a bank, since each has its own clock
+    logic [14:0] bank_0, bank_1, bank_2, bank_3;
+    always_ff @(negedge bank_clk[0] or negedge rst_n)
+        if (!rst_n) bank_0 <= '0;
+        else        bank_0 <= bits;
+
+    always_ff @(negedge bank_clk[1] or negedge rst_n)
+        if (!rst_n) bank_1 <= '0;
+        else        bank_1 <= bits;
+
+    always_ff @(negedge bank_clk[2] or negedge rst_n)
+        if (!rst_n) bank_2 <= '0;
+        else        bank_2 <= bits;
+
+    always_ff @(negedge bank_clk[3] or negedge rst_n)
+        if (!rst_n) bank_3 <= '0;
+        else        bank_3 <= bits;
 
     // Popcounts. Banks 0 and 1 are counted into registers on the falling edges of banks 2 and 3, before they take
     // the next group. Bank 2's edge then takes the group's sum and its weighted sum, with banks 2 and 3 counted on
@@ -57,15 +68,15 @@ module noovar_decimator (
     logic [3:0] count_first, count_second;
     always_ff @(negedge bank_clk[2] or negedge rst_n)
         if (!rst_n) count_first <= '0;
-        else        count_first <= popcount(bank[0]);
+        else        count_first <= popcount(bank_0);
 
     always_ff @(negedge bank_clk[3] or negedge rst_n)
         if (!rst_n) count_second <= '0;
-        else        count_second <= popcount(bank[1]);
+        else        count_second <= popcount(bank_1);
 
     logic [3:0] count_third, count_fourth;
-    assign count_third  = popcount(bank[2]);
-    assign count_fourth = popcount(bank[3]);
+    assign count_third  = popcount(bank_2);
+    assign count_fourth = popcount(bank_3);
 
     logic [5:0] group_sum;
     logic [6:0] group_weighted;
@@ -91,16 +102,16 @@ module noovar_decimator (
             second <= second + (first << 2) + 12'(group_weighted);
         end
 
-    // One group in four opens the comb clock, on the second rising edge after bank 2's falling edge, which leaves
-    // the second integrator's add three half cycles. The phase term makes the path from the group count into the
-    // gate two cycles long (a multicycle path in the constraints).
+    // One group in four opens the comb clock, on the third rising edge after bank 2's falling edge, which leaves the
+    // second integrator's add and the combs five half cycles. The phase term makes the paths from the group count
+    // into the gate and into valid two cycles long at least (a multicycle path in the constraints).
     logic [1:0] group_count;
     always_ff @(negedge bank_clk[2] or negedge rst_n)
         if (!rst_n) group_count <= '0;
         else        group_count <= group_count + 2'd1;
 
     logic comb_enable;
-    assign comb_enable = phase == 2'b00 && group_count == 2'd2;
+    assign comb_enable = phase == 2'b01 && group_count == 2'd2;
 
     logic comb_clk;
     sg13g2_lgcp_1 comb_gate (.GCLK(comb_clk), .CLK(clk), .GATE(comb_enable));

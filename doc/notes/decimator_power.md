@@ -20,7 +20,7 @@ sectioned integrators. Its clock tree took 1.04 mW, the registers' clocking 2.02
 | four banks take the bits in turn on falling edges, behind clock gates on the inverted clock; counts, integrators and the rest at 125 MHz | 2.85 mW | not timed | the banks' 60 registers take 0.87 mW; the integrators' adders run a quarter as often |
 | the popcount ahead of the banks, so that they hold 4-bit codes, taken on the rising edge | 2.45 mW | -0.58 ns, slow corner | the 15-bit popcount takes 2.1 ns at the slow Liberty, past the bits' window |
 | one level of full adders ahead of the banks, 10 bits a bank, on falling edges | 2.76 mW | -0.25 ns into the banks, slow corner | even one full adder does not fit between the bits' latest change and the falling edge |
-| raw banks on the falling edges of four gated clocks, two banks counted into registers and two counted on the way into the group sums, both combs in one step | 2.75 mW | +0.077 ns, +0.121 ns | in the product; clock tree 0.74 mW, registers' clocking 0.87 mW, logic 1.13 mW |
+| raw banks on the falling edges of four gated clocks, two banks counted into registers and two counted on the way into the group sums, both combs in one step | 2.71 mW | +0.084 ns, +0.119 ns | in the product; clock tree 0.73 mW, registers' clocking 0.87 mW, logic 1.11 mW |
 | the same with the bank gates on the inverted clock | 2.87 mW | -0.27 ns, slow corner | more logic power after placement, not kept |
 
 Two flow settings were tried on the popcount-first netlist and left out: a core utilization of 60 % and a placement
@@ -28,8 +28,8 @@ density of 0.75 (2.51 against 2.47 mW), and no input buffers, whose gate-level s
 
 ## Where it stands
 
-The decimator now draws 2.75 mW, so the row reads about 4.6 to 5.3 mW against 4.5 mW. The 60 bank registers take
+The decimator now draws 2.71 mW, so the row reads about 4.6 to 5.3 mW against 4.5 mW. The 60 bank registers take
 0.66 mW and the 105 clock inverters that the flow places at the falling-edge registers another 0.12 mW, the clock
-buffers of the four bank trees 0.31 mW and the 500 MHz tree 0.20 mW. Taking 15 bits every 2 ns costs about 0.6 mW in
+buffers of the four bank trees 0.30 mW and the 500 MHz tree 0.20 mW. Taking 15 bits every 2 ns costs about 0.6 mW in
 any arrangement of these registers, so a decimator within 1.9 mW needs the count from the sampler's own ranks, or a
 sampler that gives the code in fewer bits, rather than a different arrangement of the logic.
