@@ -281,7 +281,7 @@ These rules produce the figures above and none of them has been checked by simul
 | Item | Rule | Source |
 |---|---|---|
 | device figures | tt, 27 C, vds 0.6 V tables | make tables |
-| corner vgs | slow_cold +75 mV (NMOS) and +65 mV (PMOS) at gm/ID ≥ 14, +45 and +40 mV at gm/ID ≤ 7.3; fast_hot −80 and −70 mV, −60 and −45 mV | noise deck operating points, model bench of the CI run of commit 05f9f45 |
+| corner vgs | slow_cold +75 mV (NMOS) and +65 mV (PMOS) at gm/ID ≥ 14, +45 and +40 mV at gm/ID ≤ 7.3, and at fast_hot −80 and −70 mV, −60 and −45 mV | noise deck operating points, model bench of the CI run of commit 05f9f45 |
 | strong-inversion NMOS at l = 0.13 µm, slow_cold | one point, ictl at 0.94 V for 2.6 times the centre | note on clamp and range at slow_cold |
 | vdsat | 2/(gm/ID), times 0.8 at slow_cold and 1.2 at fast_hot | same operating points, within 15 % |
 | body effect | neglected | the common gate at vsb 0.34 V read the table's vgs within 2 mV |
