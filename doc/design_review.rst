@@ -317,3 +317,123 @@ balance, the pump's windows, device voltages and start-up, the select switches a
        Every margin is above 45 degrees, so no compensation was changed.
      - ``make local_loops`` (vi_loops and ota_reset_loop at the three corners, commit ddc1fce, schematic with the
        ring VCO extracted), recorded under doc/runs.
+
+Review of the tuning path plan
+------------------------------
+
+The plan of a regulated-sink V-to-I with the ring's masters (doc/tuning_path.md) was read before any of it was
+simulated by one reviewer who had no part in it, against the specification, the plan of record, the earlier cases,
+the cells as built and the kit's gm/ID and mismatch tables, by hand calculation and with the plan's own calculation.
+No circuit was simulated. Each fix below is to be answered by the revised plan and its first simulated cell, so every
+covering run is pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The lag spread from code 1 to 14 is 0.61, 0.36 and 1.27 ns at typical, slow_cold and fast_hot against
+       0.30 ns, set by code 1, where the sink's loop gain is 0.23 to 0.43. A fixed feedforward ratio into vbp leaves
+       a residual through the PMOS master's 87 MHz pole, and at slow_cold's top codes the bus slews at 55 mV/ns. At
+       fast_hot the loop's largest pole is then 0.89 against 0.8.
+     - serious
+     - About twice the low-code tail, so that the crossing at code 1 reaches about 125 MHz at fast_hot, and at least
+       10 uA of pull-up at the top codes; otherwise a and b sized for the worst lag.
+     - vi_step at codes 1, 2.5, 7.5 and 14 with 1- and 2-code steps at every corner; the model's pole radius with
+       the worst lag; ``make fullscale`` (pending).
+   * - V2
+     - The regulation loop's margin is 36 to 41 degrees at codes 7.5 to 14.5, not 61 to 85, once the diode nodes'
+       other gates (48 to 54 fF), the tail's fall at high codes, the up path's PMOS doublet and about 82 fF of switch
+       charge and overlap on X are counted.
+     - serious
+     - Small separate diodes for the bus and feedforward copies, switch capacitance off X, and the crossing set
+       from the margin at the lowest tail.
+     - A loop-gain deck with its probe in a copy of the cell, at codes 1, 7.5 and 14.5, every corner and test mode
+       (pending).
+   * - V3
+     - The clamp's window, codes 14.5 to 14.9, is 7 to 12 mV of vbn. Mismatch in the reference chain gives about
+       13 % (one sigma) of the clamp current, so the clamp spans code 13.4 to past the fold. Its reference is the
+       vmid current at the 27 C trim, which puts it at code 14.0 at slow_cold.
+     - serious
+     - A reference chain within 2 % (16 or more copy fingers a side, offsets near 1 mV, no second amplifier), the
+       vmid current as the reference, and the law fitted on simulated clamp frequencies; or a range that never
+       folds.
+     - The clamp frequency of the trimmed ring at every corner and mismatch sample; release and full-scale steps at
+       0.35 V (pending).
+   * - V4
+     - The PMOS clamp already takes a tenth of the pull-up 2.6 to 8.4 codes below where it lands, so X leaves Vx and
+       the tuning compresses from code 10 at fast_hot.
+     - serious
+     - Gain ahead of the clamp, comparing a copy of the sink current with its limit at a high-impedance node, for a
+       knee under 0.1 code.
+     - The tuning sweep from code 10 to the clamp with X - Vx printed, and the nonlinearity row at fast_hot
+       (pending).
+   * - V5
+     - In test mode and at start-up the clamp's gate is pulled to vss, so the clamp conducts below the centre's bus
+       voltage and the trim cannot reach the centre.
+     - serious
+     - A test_open pull-up on the clamp's gate with the level shifter's bias off, or a replica kept fed in test
+       mode.
+     - vco_trim at trim codes 0, 16 and 31 with the clamp gate and vbn printed; vco_startup (pending).
+   * - V6
+     - The amplifier's output devices, referred through output mirrors of 0.34, bring it to 20 uV, and with its
+       flicker and the masters the total after the integrator is about 27 uV against 25 uV.
+     - serious
+     - Output mirrors of ratio 1 or more with long devices and a larger input pair, traded against V2.
+     - The noise deck at the stage currents at every corner (pending).
+   * - V7
+     - The two feedforward branches into vbp come from separate mirror chains, and their mismatch (1.7 to 2.6 uA)
+       flows into a PMOS master that carries 2 to 7 uA at codes 0.5 to 1, enough to shut it off and stall the ring.
+     - serious
+     - A feed with no standing difference: one device pair, a standing current at most a quarter of the master's,
+       or a slow nulling servo.
+     - The tuning sweep's operating points at codes 0.5 and 1, nominal and in the mismatch samples (pending).
+   * - V8
+     - The 2.8 kOhm array at the OTA's output lowers its second-stage gain by about 5 dB and makes it follow the
+       code, and the drive device misses its 50 mV margin at slow_cold and code 14.5.
+     - serious
+     - An OTA second stage sized for the array's load, with 60 dB at vint 0.43 and 0.86 V.
+     - ota_loop and the OTA gain deck with the array as load at every corner (pending).
+   * - V9
+     - Three devices miss their headroom by the plan's own rule (the PMOS side's NMOS mirror by 22 mV at slow_cold,
+       the tail schedule's copy finger by 45 mV at fast_hot, the sink inside the rule's uncertainty), and several
+       devices have no headroom line.
+     - serious
+     - Wider starving devices with their mirror and master, the copy finger's drain on a higher node, and a line
+       for every device at every corner.
+     - The tuning sweep's operating-point check over codes 0.5 to 14.5 at every corner (pending).
+   * - V10
+     - Below vint = 0.417 V the floor reverses, the amplifier rails, both buses turn off and the ring stops; code 0.5
+       sits only 10 mV above.
+     - moderate
+     - A bottom clamp on vbn at the floor's bus voltage, or the floor fed where R cannot reverse it.
+     - Full-scale steps and releases at 0.85 V with vbn and vbp printed (pending).
+   * - V11
+     - The compensated divider that makes Vx starts 1 to 1.5 % low, since its loads are left out, and settles over
+       about 1 us, so the centre current at power-up is one or two trim steps high.
+     - moderate
+     - The bottom capacitor corrected for its loads, benches started from the operating point, and Vx printed.
+     - vco_trim and dc_codes print Vx at the start and end of their records (pending).
+   * - V12
+     - The V-to-I and the PMOS master take 0.57 to 0.70 mW from the centre to vin = 0.35 V, 0.3 to 0.4 mW more
+       than the plan's power line.
+     - moderate
+     - Power counted at dc_codes' inputs and the budget line revised.
+     - dc_codes' power_mw with the V-to-I's supply current (pending).
+   * - V13
+     - The plan's diagram puts X on the amplifier's inverting input, which makes the loop positive, since the sink
+       inverts.
+     - moderate
+     - X on the non-inverting input, and the feedforward's sign stated.
+     - The sweep's operating point, X within a few mV of Vx (pending).
+
+Checked and found sound by the reviewer: the plan's calculation, which reproduces each of its tables, the array and
+trim arithmetic, the range table (Kvco about 670 MHz/V), the Vx divider's ratio and noise, the resistors' noise
+shares, reset and release, start-up apart from V5, and the typical centre's power. Not shown either way: the sink's
+drain-voltage effect at l = 0.13 um, the amplifier's flicker noise and DC gain, the replica amplifier, and code 15's
+current at slow_cold.

@@ -2,7 +2,9 @@
 
 This is the plan of the V-to-I and of the ring's bias masters that replace the present noovar_vi and the masters in
 noovar_vco. It was worked by hand from the kit's gm/ID tables and from the recorded tuning of the present ring. None
-of it has been simulated yet. The figures in the tables are printed by `python3 -m noovar.tuning_path` (after
+of it has been simulated yet. Its review (Design review, Review of the tuning path plan) found it short of the lag
+spread, the regulation loop's margin, the clamp's placement and knee, the noise after the integrator, the load on the
+OTA and several headroom lines (cases V1 to V13), so this plan is revised before the cell is built. The figures in the tables are printed by `python3 -m noovar.tuning_path` (after
 `make tables`, 0.2 CPU s), whose inputs and corner rules are listed under Estimates.
 
 ## Design
