@@ -116,8 +116,9 @@ the design, and no limit of the specification was eased.
        108ea86, the schematic sampler with its bit buffers).
      - decimator_flow at the slow and fast Liberty corners with a 5% derate. The capture on the falling edges meets
        setup and hold at both, and one level of full adders ahead of the banks missed setup by 0.25 ns at the slow
-       corner (doc/notes/decimator_power.md). The d_cosim run with the transistor modulator at typical (``make cosim``,
-       doc/runs/decimator_cosim.txt, commit e77828e) gave seven words equal to the reference decimation of its own bits.
+       corner (doc/notes/decimator_power.md). The d_cosim run with the transistor modulator at typical
+       (``make cosim``, doc/runs/decimator_cosim.txt, commit e77828e) gave seven words equal to the reference
+       decimation of its own bits.
    * - S3
      - The budgeted error powers add to 61.0 to 61.7 dB before jitter and mismatch, and the loop suppression of
        tuning errors is a / (2 pi f Ts), 13 at a = 0.75 and 10 with slow passives, not 18.

@@ -210,7 +210,7 @@ moves the same decks by 10 to 40 % from one run to the next.
 | make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 1.7 CPU min, sampler 1.4 CPU min, gm/ID not timed |
 | make decimator | the stock flow on 2 cores, then the gate-level power run | 1 | not timed apart in CI, 195 CPU s in a run outside it (commit 7b1b574) |
 | make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 40 min (commit 6002f68) |
-| make cosim | whole modulator beside the decimator in Verilator, 146 samples (outside CI) | 1 | 24 min (commit 05f9f45) |
+| make cosim | whole modulator beside the decimator in Verilator, 146 samples (outside CI) | 1 | 23 min (commit e77828e) |
 
 ## Crossed corners
 
