@@ -81,7 +81,16 @@ op
 
 * ota, bias and v-to-i operating points
 let outside = 0
-foreach device n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink_bias.nsg13_lv_nmos n.xvi.xpbias.nsg13_lv_pmos n.xvi.xbooster_load.nsg13_lv_pmos n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xfloor.nsg13_lv_pmos n.xvi.xsink.nsg13_lv_nmos n.xvi.xbooster.nsg13_lv_nmos n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos n.xvi.xreplica_diode.nsg13_lv_pmos n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xcascode_load.nsg13_lv_pmos n.xvi.xcascode_diode.nsg13_lv_nmos n.xvi.xcascode_foot.nsg13_lv_nmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos
+set devices = ( n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xshift.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos )
+set devices = ( $devices n.xota.xcascode.nsg13_lv_nmos n.xota.xsink_cascode.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xpbias_sink.nsg13_lv_nmos n.xota.xsink_bias.nsg13_lv_nmos )
+set devices = ( $devices n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xota.xpbias.nsg13_lv_pmos n.xota.xsink_bias_source.nsg13_lv_pmos )
+set devices = ( $devices n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink_bias.nsg13_lv_nmos )
+set devices = ( $devices n.xvi.xpbias.nsg13_lv_pmos n.xvi.xbooster_load.nsg13_lv_pmos n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xfloor.nsg13_lv_pmos n.xvi.xsink.nsg13_lv_nmos )
+set devices = ( $devices n.xvi.xbooster.nsg13_lv_nmos n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos )
+set devices = ( $devices n.xvi.xreplica_diode.nsg13_lv_pmos n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xclamp.nsg13_lv_nmos )
+set devices = ( $devices n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xcascode_load.nsg13_lv_pmos n.xvi.xcascode_diode.nsg13_lv_nmos n.xvi.xcascode_foot.nsg13_lv_nmos n.xvi.xtune_diode.nsg13_lv_pmos )
+set devices = ( $devices n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos )
+foreach device $devices
   let vgs = abs(@{$device}[vgs])
   let vds = abs(@{$device}[vds])
   let vdsat = abs(@{$device}[vdss])
@@ -108,8 +117,11 @@ print bias_ota_ua bias_vi_ua ota_power_mw
 * devices ranked after the noise run
 * the dac's elements and the xors each stay below 4 uV and are left out of the list, and the ring's master is
 * extracted, so its devices carry other names
-set contributors = ( n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos )
-set contributors = ( $contributors n.xota.xdrive.nsg13_lv_pmos n.xota.xsink.nsg13_lv_nmos n.xota.xrc.nr1 n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos )
+set ota_devices = ( n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xshift.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xcascode.nsg13_lv_nmos )
+set ota_devices = ( $ota_devices n.xota.xsink_cascode.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xpbias_sink.nsg13_lv_nmos n.xota.xsink_bias.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos )
+set ota_devices = ( $ota_devices n.xota.xdrive.nsg13_lv_pmos n.xota.xpbias.nsg13_lv_pmos n.xota.xsink_bias_source.nsg13_lv_pmos n.xota.xshift_resistor.nr1 n.xota.xshift_degeneration.nr1 n.xota.xdegenerationm.nr1 )
+set ota_devices = ( $ota_devices n.xota.xdegenerationp.nr1 n.xota.xsink_bias_degeneration.nr1 n.xota.xrc.nr1 )
+set contributors = ( $ota_devices n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos )
 set contributors = ( $contributors n.xrc.xrin.nr1 n.xrc.xrz.nr1 n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink_bias.nsg13_lv_nmos n.xvi.xpbias.nsg13_lv_pmos n.xvi.xbooster_load.nsg13_lv_pmos )
 set contributors = ( $contributors n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xfloor.nsg13_lv_pmos n.xvi.xselect.nsg13_lv_nmos n.xvi.xtest_select.nsg13_lv_nmos n.xvi.xsink.nsg13_lv_nmos n.xvi.xbooster.nsg13_lv_nmos )
 set contributors = ( $contributors n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_select.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos n.xvi.xreplica_diode.nsg13_lv_pmos )
@@ -175,11 +187,30 @@ if $?contributors
   end
 end
 
+* the ota's own share, its devices summed in power
+if $?ota_devices
+  let gain = onoise_spectrum/inoise_spectrum
+  let ota_power = 0
+  foreach device $ota_devices
+    let share = 0*gain
+    let share = onoise_$device/gain
+    let share_total = integ(share*share)
+    if share_total[length(share_total) - 1] = 0
+      set refused = "no noise spectrum for $device"
+    end
+    let ota_power = ota_power + share_total[length(share_total) - 1]
+  end
+  let ota_noise_uvrms = 1e6*sqrt(ota_power)
+end
+
 echo "input_noise_uvrms is an estimate from .noise, input-referred from 1 kHz to 8 MHz at the ring control current"
 if $?refused
   echo "input noise refused, $refused"
 else
   print input_noise_uvrms
+  if $?ota_devices
+    print ota_noise_uvrms
+  end
 end
 rusage
 .endc
