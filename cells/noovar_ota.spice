@@ -31,15 +31,15 @@ xdegenerationm vdd loadm_source vss rppd w=4u l=3.8u ; 264 ohm, 53 mV, takes the
 xdegenerationp vdd loadp_source vss rppd w=4u l=3.8u ; as the diode's
 
 * second stage
-xdrive out first vdd vdd sg13_lv_pmos w=110u l=0.26u ng=11 ad=22.4p as=22.4p pd=124.5u ps=124.5u ; gm/ID 12 at 340 uA for 4 mS, wide for a vsg that leaves the cascode room at slow_cold; headroom 136 mV
-xsink_cascode out sink_gate sink_drain vss sg13_lv_nmos w=80u l=0.26u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u ; takes the sink's gds off the output, 7 dB of gain; headroom 126 mV
-xsink sink_drain ibias vss vss sg13_lv_nmos w=90u l=0.5u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.4u ; 18:1, 330 uA; headroom 61 mV
+xdrive out first vdd vdd sg13_lv_pmos w=110u l=0.26u ng=11 ad=22.4p as=22.4p pd=124.5u ps=124.5u ; gm/ID 12 at 335 uA for 4 mS, wide for a vsg that leaves the cascode room at slow_cold; headroom 136 mV
+xsink_cascode out sink_gate sink_drain vss sg13_lv_nmos w=80u l=0.26u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u ; takes the sink's gds off the output, 7 dB of gain; headroom 121 mV
+xsink sink_drain ibias vss vss sg13_lv_nmos w=90u l=0.5u ng=18 ad=17.1p as=18.6p pd=96.84u ps=107.4u ; 18:1, 320 uA; headroom 65 mV
 * the sink cascode's gate is a replica of the cascode over a resistor drop, fed by a current that does not follow vdd.
-xpbias_sink pbias ibias vss vss sg13_lv_nmos w=1.25u l=0.5u ad=0.425p as=0.425p pd=3.18u ps=3.18u ; a quarter finger, 4.5 uA; headroom 428 mV
-xpbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; headroom 433 mV
-xsink_bias_source sink_gate pbias vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1:1; headroom 310 mV
-xsink_bias sink_gate sink_gate sink_bias_foot vss sg13_lv_nmos w=1.1u l=0.26u ad=0.374p as=0.374p pd=2.88u ps=2.88u ; the sink cascode's current density; headroom 396 mV
-xsink_bias_degeneration sink_bias_foot vss vss rppd w=1u l=165u ; 42 kohm, sets the sink's vds
+xpbias_sink pbias ibias vss vss sg13_lv_nmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; one finger, 23 uA, since 4.5 uA left the sink cascode's gate rising past 20 ns at slow_cold; headroom 377 mV
+xpbias pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.32p pd=9.04u ps=13.48u ; headroom 448 mV
+xsink_bias_source sink_gate pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.32p pd=9.04u ps=13.48u ; 1:1; headroom 279 mV
+xsink_bias sink_gate sink_gate sink_bias_foot vss sg13_lv_nmos w=4.4u l=0.26u ad=1.5p as=1.5p pd=9.48u ps=9.48u ; the sink cascode's current density; headroom 386 mV
+xsink_bias_degeneration sink_bias_foot vss vss rppd w=1u l=29u ; 7.6 kohm, sets the sink's vds
 
 * miller compensation
 * rc sits well above 1/gm2 so that its zero lands near the loop crossing and returns the phase lost at the virtual ground.
