@@ -11,7 +11,7 @@ xbias ibias iota ivi vdd 0 noovar_bias
 viota iota iota_ota 0
 
 * dc servo on the inverting input
-* The servo holds vint at the level that vlevel sets. Its pole sits near 0.2 uHz and its loop gain crosses near
+* The servo holds vint at the level that vlevel sets. Its pole sits near 0.2 uHz and its loop gain crosses below
 * 0.1 Hz, so the gain read at 100 Hz is the open-loop one within 0.01 dB.
 vlevel level 0 0.6
 bservo servo 0 v = 0.3*tanh(100*(v(vint) - v(level))/0.3)
