@@ -43,8 +43,8 @@ xsink_bias_degeneration sink_bias_foot vss vss rppd w=1u l=29u ; 7.6 kohm, sets 
 
 * miller compensation
 * rc sits well above 1/gm2 so that its zero lands near the loop crossing and returns the phase lost at the virtual ground.
-xrc first zero vss rppd w=2u l=7.5u ; 1 kohm, zero near 210 MHz
-xcc zero out cap_cmim w=26u l=26u ; 1 pF, loop crossing near 260 MHz
+xrc first zero vss rppd w=2u l=7u ; 0.94 kohm, zero near 230 MHz
+xcc zero out cap_cmim w=26u l=26u ; 1 pF, loop crossing near 250 MHz
 
 * wire loads
 xwtail tail vss cparasitic c=8f
