@@ -6,13 +6,13 @@ loop 37.6 degrees at slow_cold. Against the old OTA at the same frequency, the p
 ground took 11 degrees more through the feedback factor at 300 MHz, and the OTA itself lost 13 degrees to the mirror
 doublet of the long loads, the smaller gm2 and the pole of the nulling resistor with the first stage's output node.
 
-The cell now has a 120/0.5 um pair, 0.75 um loads, 335 uA in the drive and Cc of 1 pF with a 1 kohm resistor, whose
-zero near 210 MHz lies below the crossing. The loop reads 63.4 to 75.2 degrees over the corners and at ss, 1.14 V,
-105 C. The crossing moved from 330 to 266 MHz at typical, from 384 to 321 MHz at slow_cold and from 290 to 224 MHz
-at fast_hot, and the loop gain at 8 MHz from 24.2 to 22.2 dB at typical.
+The cell now has a 120/0.5 um pair, 0.75 um loads, 335 uA in the drive and Cc of 1 pF with a 0.94 kohm resistor,
+whose zero near 230 MHz lies below the crossing. The loop reads 65.1 to 74.5 degrees over the corners and at ss,
+1.14 V, 105 C. The crossing moved from 330 to 252 MHz at typical, from 384 to 299 MHz at slow_cold and from 290 to
+216 MHz at fast_hot, and the loop gain at 8 MHz from 24.2 to 22.2 dB at typical.
 
 The integrator's loop in reset has a feedback factor near 1 and crosses near 500 MHz, where the doublet and the
-resistor's pole weigh more. Its margin at vin = 0.85 V is 42.2 degrees at slow_cold, against 56.4 with the old OTA,
-and 55.2 and 60.8 degrees at typical and fast_hot. In an earlier sizing a smaller resistor raised it (51.4 degrees at
-slow_cold with 0.87 kohm) but lowered the integrator loop's crossing to 274 MHz at slow_cold. The reset level still
-settles within 3 mV of vcm with 4 mV of ripple at the three corners (reset_level).
+resistor's pole weigh more. With a 1 kohm resistor its margin at vin = 0.85 V was 42.2 degrees at slow_cold, against
+56.4 with the old OTA, below the 45 degrees that the review of the local loops accepted. The 0.94 kohm resistor gives
+46.6 degrees there and 57.9 and 60.6 degrees at typical and fast_hot, for 14 MHz of the integrator loop's crossing
+at typical. The reset level settles within 3 mV of vcm with 4 mV of ripple at the three corners (reset_level).
