@@ -122,16 +122,7 @@ op
 
 * ota, bias and v-to-i operating points
 let outside = 0
-set devices = ( n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xshift.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos )
-set devices = ( $devices n.xota.xcascode.nsg13_lv_nmos n.xota.xsink_cascode.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xpbias_sink.nsg13_lv_nmos n.xota.xsink_bias.nsg13_lv_nmos )
-set devices = ( $devices n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xota.xpbias.nsg13_lv_pmos n.xota.xsink_bias_source.nsg13_lv_pmos )
-set devices = ( $devices n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink_bias.nsg13_lv_nmos )
-set devices = ( $devices n.xvi.xpbias.nsg13_lv_pmos n.xvi.xbooster_load.nsg13_lv_pmos n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xfloor.nsg13_lv_pmos n.xvi.xsink.nsg13_lv_nmos )
-set devices = ( $devices n.xvi.xbooster.nsg13_lv_nmos n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos )
-set devices = ( $devices n.xvi.xreplica_diode.nsg13_lv_pmos n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xclamp.nsg13_lv_nmos )
-set devices = ( $devices n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xcascode_load.nsg13_lv_pmos n.xvi.xcascode_diode.nsg13_lv_nmos n.xvi.xcascode_foot.nsg13_lv_nmos n.xvi.xtune_diode.nsg13_lv_pmos )
-set devices = ( $devices n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos n.xprobe_p0.nsg13_lv_pmos n.xprobe_n0.nsg13_lv_nmos )
-foreach device $devices
+foreach device n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink_bias.nsg13_lv_nmos n.xvi.xpbias.nsg13_lv_pmos n.xvi.xbooster_load.nsg13_lv_pmos n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xfloor.nsg13_lv_pmos n.xvi.xsink.nsg13_lv_nmos n.xvi.xbooster.nsg13_lv_nmos n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos n.xvi.xreplica_diode.nsg13_lv_pmos n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xcascode_load.nsg13_lv_pmos n.xvi.xcascode_diode.nsg13_lv_nmos n.xvi.xcascode_foot.nsg13_lv_nmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos n.xprobe_p0.nsg13_lv_pmos n.xprobe_n0.nsg13_lv_nmos
   let vgs = abs(@{$device}[vgs])
   let vds = abs(@{$device}[vds])
   let vdsat = abs(@{$device}[vdss])
@@ -173,12 +164,6 @@ if stage_p_ua > 2*stage_n_ua
   set refused = "the pmos stages carry $&stage_p_ua uA against $&stage_n_ua uA"
 end
 
-* the ota's devices, whose noise the deck sums into the ota's own share
-set ota_devices = ( n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xshift.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xcascode.nsg13_lv_nmos )
-set ota_devices = ( $ota_devices n.xota.xsink_cascode.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xpbias_sink.nsg13_lv_nmos n.xota.xsink_bias.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos )
-set ota_devices = ( $ota_devices n.xota.xdrive.nsg13_lv_pmos n.xota.xpbias.nsg13_lv_pmos n.xota.xsink_bias_source.nsg13_lv_pmos n.xota.xshift_resistor.nr1 n.xota.xshift_degeneration.nr1 n.xota.xdegenerationm.nr1 )
-set ota_devices = ( $ota_devices n.xota.xdegenerationp.nr1 n.xota.xsink_bias_degeneration.nr1 n.xota.xrc.nr1 )
-
 * in-band input noise
 * the last argument keeps each device's spectrum, which benches/noise_post.py ranks
 noise v(control) vsignal dec 50 1k 8meg 1
@@ -191,30 +176,11 @@ let input_noise_uvrms = 1e6*sqrt(total[length(total) - 1])
 let input_density_nv = 1e9*sqrt(total[length(total) - 1]/(frequency[length(frequency) - 1] - frequency[0]))
 print input_density_nv
 
-* the ota's own share, its devices summed in power
-if $?ota_devices
-  let gain = onoise_spectrum/inoise_spectrum
-  let ota_power = 0
-  foreach device $ota_devices
-    let share = 0*gain
-    let share = onoise_$device/gain
-    let share_total = integ(share*share)
-    if share_total[length(share_total) - 1] = 0
-      set refused = "no noise spectrum for $device"
-    end
-    let ota_power = ota_power + share_total[length(share_total) - 1]
-  end
-  let ota_noise_uvrms = 1e6*sqrt(ota_power)
-end
-
 echo "input_noise_uvrms is an estimate from .noise, input-referred from 1 kHz to 8 MHz at the ring's stage currents"
 if $?refused
   echo "input noise refused, $refused"
 else
   print input_noise_uvrms
-  if $?ota_devices
-    print ota_noise_uvrms
-  end
 end
 rusage
 .endc

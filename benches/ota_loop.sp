@@ -82,15 +82,7 @@ op
 
 * ota, bias and v-to-i operating points
 let outside = 0
-set devices = ( n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xshift.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos )
-set devices = ( $devices n.xota.xcascode.nsg13_lv_nmos n.xota.xsink_cascode.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xpbias_sink.nsg13_lv_nmos n.xota.xsink_bias.nsg13_lv_nmos )
-set devices = ( $devices n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xota.xpbias.nsg13_lv_pmos n.xota.xsink_bias_source.nsg13_lv_pmos )
-set devices = ( $devices n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink.nsg13_lv_nmos )
-set devices = ( $devices n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xbooster.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos )
-set devices = ( $devices n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos n.xvi.xbooster_load.nsg13_lv_pmos n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xreplica_diode.nsg13_lv_pmos )
-set devices = ( $devices n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos )
-set devices = ( $devices n.xvi.xtrim_mirror4.nsg13_lv_pmos )
-foreach device $devices
+foreach device n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xbias.xmaster.nsg13_lv_pmos n.xbias.xota.nsg13_lv_pmos n.xbias.xvi.nsg13_lv_pmos n.xvi.xbias.nsg13_lv_nmos n.xvi.xsink.nsg13_lv_nmos n.xvi.xreplica_sink.nsg13_lv_nmos n.xvi.xclamp.nsg13_lv_nmos n.xvi.xclamp_cascode.nsg13_lv_nmos n.xvi.xbooster.nsg13_lv_nmos n.xvi.xreplica_booster.nsg13_lv_nmos n.xvi.xcommon_gate.nsg13_lv_nmos n.xvi.xreplica_common_gate.nsg13_lv_nmos n.xvi.xbooster_load.nsg13_lv_pmos n.xvi.xreplica_booster_load.nsg13_lv_pmos n.xvi.xreplica_diode.nsg13_lv_pmos n.xvi.xreplica_mirror.nsg13_lv_pmos n.xvi.xflip_diode.nsg13_lv_pmos n.xvi.xflip.nsg13_lv_pmos n.xvi.xtune_diode.nsg13_lv_pmos n.xvi.xbase_mirror.nsg13_lv_pmos n.xvi.xtrim_mirror4.nsg13_lv_pmos
   let vgs = abs(@{$device}[vgs])
   let vds = abs(@{$device}[vds])
   let vdsat = abs(@{$device}[vdss])

@@ -73,9 +73,6 @@ set noaskquit
 * a transient operating point is no operating point for an ac run, so keep its fallback short; the post script refuses it
 optran 1 1 1 10p 1n 0
 
-set devices = ( n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xshift.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos )
-set devices = ( $devices n.xota.xcascode.nsg13_lv_nmos n.xota.xsink_cascode.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xpbias_sink.nsg13_lv_nmos n.xota.xsink_bias.nsg13_lv_nmos )
-set devices = ( $devices n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos n.xota.xpbias.nsg13_lv_pmos n.xota.xsink_bias_source.nsg13_lv_pmos )
 set probe = vinject
 set inject = iinject
 set driven = drive
@@ -90,7 +87,7 @@ foreach millivolts 350 550 850
   * operating point
   op
   let outside = 0
-  foreach device $devices
+  foreach device n.xota.xdiode.nsg13_lv_nmos n.xota.xtail.nsg13_lv_nmos n.xota.xinm.nsg13_lv_nmos n.xota.xinp.nsg13_lv_nmos n.xota.xsink.nsg13_lv_nmos n.xota.xloadm.nsg13_lv_pmos n.xota.xloadp.nsg13_lv_pmos n.xota.xdrive.nsg13_lv_pmos
     let vds = abs(@{$device}[vds])
     let vdsat = abs(@{$device}[vdss])
     if vds < vdsat

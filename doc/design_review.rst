@@ -313,11 +313,10 @@ balance, the pump's windows, device voltages and start-up, the select switches a
        the crossing falls with the pole (309 MHz at 26 uA and 95 MHz at 1 uA at typical) and the margin rises to
        76 to 92 degrees at 1 uA. The replica loop has 73.5 to 75.9 degrees. The ota_reset_loop deck breaks the
        OTA's output with the integrator in reset, every XOR low and the pump's rail held at 1.15 vdd, at
-       vin = 0.35, 0.55 and 0.85 V. With the cascoded OTA its least margin is 46.6 degrees at slow_cold and
-       0.85 V, and 57.9 and 60.6 degrees at typical and fast_hot (56.4, 64.6 and 64.9 with the OTA before). Its
-       crossing at typical is near 410 MHz against 252 MHz for ota_loop. Every margin is above 45 degrees, so the
-       reset loop's compensation was not changed.
-     - ``make local_loops`` (vi_loops and ota_reset_loop at the three corners, commit 2c788d4, schematic with the
+       vin = 0.35, 0.55 and 0.85 V. Its least margin is 56.4 degrees at slow_cold and 0.85 V, and 64.6 and 64.9
+       degrees at typical and fast_hot. Its crossing at typical is near 480 MHz against 330 MHz for ota_loop.
+       Every margin is above 45 degrees, so no compensation was changed.
+     - ``make local_loops`` (vi_loops and ota_reset_loop at the three corners, commit ddc1fce, schematic with the
        ring VCO extracted), recorded under doc/runs.
 
 Review of the tuning path plan

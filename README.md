@@ -45,10 +45,6 @@ follows the summation, so f0 and Kvco move together. A clamp caps the tuning cur
 value (250 MHz at typical after trim, vi_step deck), and a floor current of about 0.3 µA keeps the ring turning at
 the lowest vint.
 
-The integrator's OTA is a two-stage Miller amplifier with an NMOS input pair. Its first stage has a cascode on the
-output side over degenerated PMOS mirror loads, and its sink is cascoded, so it gives 64.8 to 70.2 dB into the V-to-I
-over vint 0.42 to 0.86 V at the three corners (ota_gain deck, schematic) for about 0.96 mW at typical.
-
 The integrator's Cint is 1.8 pF, which sets a near 0.45 with b near 0.46. The total loop delay, with the V-to-I's
 lag at the codes in use, is close to one sample, and at a near 0.69 the loop rang after reset and held a limit cycle
 at fast_hot.

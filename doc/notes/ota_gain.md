@@ -9,7 +9,3 @@ A cascoded first stage reaches the gain at typical but not yet at every corner. 
 Three things stand in the way. The pair sits at vds 0.14 to 0.17 V against a vdsat of 0.13 to 0.17 V, and near triode its gate charge moves to the drain, which a cascode holds still. That adds capacitance at the virtual ground, and it cost 12 degrees with the pair at 60 um. The mirror node sits one load vsg below vdd, so with the 24/1 um loads the mirror-side cascode and the pair left saturation at fast_hot. The 46/1 um loads lower that vsg by about 0.1 V, and every device then passes the saturation check at typical and fast_hot. Finally, at slow_cold the operating point fails through gmin and source stepping with the cascode bias in place, while the uncascoded OTA converges. The tail-referred replica loop needs a start-up path or a bias from a current source before the cascode can go into the cell.
 
 The sink's gds (0.28 mS of the 0.44 mS at the output) limits the second stage, and a 1 um sink lowered it by only a few percent at the same current.
-
-The cascode is now in the cell, with its gate from a replica of the cascode over a resistor drop from the tail,
-fed from vdd through a resistor, and the gain reads 64.8 to 70.2 dB into the V-to-I at the three corners (OTA cascodes
-and the headroom over the corners).

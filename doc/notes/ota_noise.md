@@ -5,7 +5,3 @@ The first OTA (pair 24/0.26 um, PMOS loads 10/0.26 um) gave 84 uVrms input-refer
 The larger gates then cost the integrator loop 30 degrees (62 to 32 degrees at typical). The pair's gate capacitance adds to the 0.2 pF on the virtual ground, and the long-channel mirror puts its pole near 400 MHz. Raising the nulling resistor from 500 ohm to 2 kohm with Cc at 0.3 pF puts the compensation zero near the crossing and gives 61 to 73 degrees over the corners. A feed-forward capacitor across Rz also helped (8 degrees for 0.15 pF) but was left out, since it changes the loop filter.
 
 The resistors alone give about 34 uV in band (source 1 kohm, Rin and the DAC), so the OTA's share is about 35 uV rather than 23. At fast_hot the total at vint is 55 uV. Half of the OTA's floor comes from the PMOS loads' channel noise, and at 1.14 V there is too little headroom to degenerate them.
-
-With the cascoded first stage, a 120/0.5 um pair at 200 uA and degenerated 0.75 um loads, the noise deck reads the
-OTA's own share as 24.5 uV at typical, 20.6 uV at slow_cold and 29.3 uV at fast_hot (OTA cascode bias noise through
-the pair's drain).
