@@ -79,8 +79,7 @@ simulates its extracted netlist, so every figure below that involves the ring us
 The ring VCO's figures come from its extracted layout (Magic, capacitance only), and every other analog block is
 simulated from its schematic with junction areas and estimated wire loads. SNDR and SFDR come from the model of
 errors and noise on the block parameters of the same corner, and the decimator's figures from its routed netlist.
-The figures were made by `signoff run` in a clean CI run of `.ci/run` on a fresh clone (commit 4025ae8; the run
-of commit 05f9f45 gave the same figures).
+The figures were made by `signoff run` in a clean CI run of `.ci/run` on a fresh clone (commit 4cd8682).
 `signoff run` holds each figure to the specification's limit and writes its table to
 `build/signoff/noovar/spec/table.md`. What is not met yet stands in `signoff/pending`, and doc/datasheet.md gives
 every row with its margin.
@@ -93,7 +92,7 @@ every row with its margin.
 | vint as the reset switch opens, against vcm | (about 20 mV) | -4.9 to +2.7 mV | -9.0 to +5.7 mV | -2.9 to +3.0 mV | dc_codes |
 | pole radius fitted to vint after release | (0.8) | 0.17 to 0.62 | 0.37 to 0.54 | 0.64 to 0.73 | dc_codes |
 | analog power without the decimator | | 1.85 to 2.57 mW, sampler 0.66 to 1.00 mW | 1.65 to 2.38 mW | 2.11 to 2.85 mW | dc_codes |
-| power with the decimator | ≤ 4.5 mW | 6.68 to 7.40 mW, unmet (decimator 4.84 mW) | | | dc_codes, make decimator |
+| power with the decimator | ≤ 4.5 mW | 4.56 to 5.28 mW, unmet (decimator 2.71 mW) | | | dc_codes, make decimator |
 | VCO centre after trim (at 27 C) | ≤ 2 % | 0.574 % (code 13) | 0.185 % (code 24) | 1.202 % (code 7) | vco_trim |
 | trim range down / up (at 27 C) | ≥ 25 % each | 34.5 / 30.3 % | 34.0 / 29.3 % | 35.9 / 32.4 % | vco_trim |
 | VCO centre after trim, five mismatch samples | ≤ 2 % | 0.20 to 1.32 % | | | vco_trim |
@@ -102,19 +101,19 @@ every row with its margin.
 | ring start-up from reset, VCO alone | ≤ 20 ns | 0.33 ns | 0.45 ns | 0.26 ns | vco.toml |
 | integrator loop phase margin | ≥ 55° | 61.7° | 59.8° (69.1° at 105 C) | 61.1° | ota_loop |
 | input-referred noise, 8 MHz band | ≤ 60 µV | 113.4 µV, unmet | 130.6 µV, unmet | 102.8 µV, unmet | noise, an estimate from .noise at the ring's stage currents |
-| SNDR, −3 dBFS at 1.526 MHz | ≥ 62 dB | 45.85 dB, unmet (44.89 to 45.69 dB in five mismatch samples) | 39.02 dB, unmet | 47.37 dB, unmet | model |
-| SFDR (stretch) | ≥ 72 dBc | 46.29 dBc | 39.64 dBc | 47.78 dBc | model |
+| SNDR, −3 dBFS at 1.526 MHz | ≥ 62 dB | 45.80 dB, unmet (44.87 to 45.66 dB in five mismatch samples) | 39.02 dB, unmet | 47.35 dB, unmet | model |
+| SFDR (stretch) | ≥ 72 dBc | 46.26 dBc | 39.63 dBc | 47.77 dBc | model |
 | decimator testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | decimator_bench |
-| decimator setup and hold slack, slow and fast Liberty with 5 % derate | ≥ 0 ns | 0.099 ns, 0.116 ns, no routing violation | | | decimator_flow |
+| decimator setup and hold slack, slow and fast Liberty with 5 % derate | ≥ 0 ns | 0.084 ns, 0.119 ns, no routing violation | | | decimator_flow |
 
 The model bench at typical also gives Kvco = 690 MHz/V, a clock-to-DAC delay of 0.48 Ts, a = 0.46 and b = 0.47,
-and 46.14 dB of SNDR at data[11:0]. Its five mismatch samples give element spreads of 0.17 to 0.28 %, OTA offsets of
+and 46.06 dB of SNDR at data[11:0]. Its five mismatch samples give element spreads of 0.17 to 0.28 %, OTA offsets of
 −0.61 to +0.64 mV and ring stage spreads of 4.1 to 6.3 %. The SNDR is set by the double flips' charge: with that
-term alone taken out the model reads 56.85 dB at typical (doc/notes/model_sndr.md). The VCO's own configuration
+term alone taken out the model reads 56.89 dB at typical (doc/notes/model_sndr.md). The VCO's own configuration
 passes DRC, LVS and its start-up row at the three corners (SIGNOFF PASS). Three planted faults are caught: the
 Miller capacitor tied past its resistor misses ota_stability, a ring stage wired to the next but one fails LVS, and
 an 8-bit first integrator in the decimator fails decimator_bench. The fourth, the rank skew reversed, moved the
-model's SNDR at typical from 45.85 to 24.52 dB on a patched copy, and waits for release (signoff/pending).
+model's SNDR at typical from 45.85 to 24.52 dB on a patched copy of commit 6002f68, and waits for release (signoff/pending).
 
 ## Decimator
 
@@ -190,22 +189,21 @@ Longer runs are make targets outside CI. Their output is committed under doc/run
 | `make bit_timing` | the sampler's latest bit change at slow_cold and earliest clearing at fast_hot, the flow's input delays | printed |
 | `make datasheet` | the datasheet's plots from the folders of a signoff run | doc/plots |
 
-Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit 4025ae8, 8 cores, one
-ngspice thread a run, nothing else running). That run took 223.9 CPU minutes and 37 minutes of wall time in all,
-within the budget of 360 CPU minutes. The run of commit 05f9f45, with the same benches and `make cosim` beside it,
-took 212.5 CPU minutes, and earlier runs took 243.4 and 290.7 (commits f188762 and 4881749), so the host's speed
-moves the same decks by 10 to 40 % from one run to the next.
+Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit 4cd8682, 8 cores, one
+ngspice thread a run, nothing else running). That run took 234.1 CPU minutes and 37 minutes of wall time in all,
+within the budget of 360 CPU minutes. Earlier runs of the same benches took 212.5 to 236.1 CPU minutes (commits
+05f9f45, 4025ae8 and 55011df), so the host's speed moves the same decks by 10 to 40 % from one run to the next.
 
 | Bench | What it simulates | Runs | CPU a run |
 |---|---|---|---|
-| dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 9.9 to 10.9 min (loop 6.1 to 7.4, DAC line 2.9 to 3.5) |
-| model | trim search, tuning curve with flop loads, edge deck, integrator passives, OTA gain, vi_step lags, noise density, mismatch spreads in samples, then the model | 8 | 8.0 to 9.8 min (tuning 2.9 to 3.8, edges 2.2 to 2.7, lags 1.5 to 1.7, the model itself 21 to 33 s) |
-| vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 2.2 to 3.2 min at the corners, 0.8 to 1.5 min a mismatch sample |
-| vco_startup | ring from reset release | 3 | 44 to 62 s |
-| ota_loop | loop gain with the integrator's loads | 4 | 5 to 12 s |
-| noise | .noise from vin to the ring's stage currents, then every device ranked | 3 | 5 to 8 s |
+| dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 10.1 to 14.3 min |
+| model | trim search, tuning curve with flop loads, edge deck, integrator passives, OTA gain, vi_step lags, noise density, mismatch spreads in samples, then the model | 8 | 6.4 to 9.0 min (tuning 2.6 to 4.8, edges 1.6 to 2.8, lags 1.1 to 1.6) |
+| vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 0.7 to 3.3 min |
+| vco_startup | ring from reset release | 3 | 33 to 50 s |
+| ota_loop | loop gain with the integrator's loads | 4 | 5 to 10 s |
+| noise | .noise from vin to the ring's stage currents, then every device ranked | 3 | 4 to 6 s |
 | decimator_bench | the decimator's testbench and reset test in Icarus | 1 | 0.5 s |
-| decimator_flow | OpenSTA on the routed decimator at two Liberty corners | 1 | 0.8 s |
+| decimator_flow | OpenSTA on the routed decimator at two Liberty corners | 1 | 0.9 s |
 | vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 2 min of wall time, start-up 51 to 66 s a corner |
 | make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 1.7 CPU min, sampler 1.4 CPU min, gm/ID not timed |
 | make decimator | the stock flow on 2 cores, then the gate-level power run | 1 | not timed apart in CI, 195 CPU s in a run outside it (commit 7b1b574) |

@@ -68,8 +68,7 @@ third after reset.
 
 ## Characteristics
 
-Every figure below comes from one clean CI run (`.ci/run` on a fresh clone, commit 4025ae8, whose figures equal
-those of the run of commit 05f9f45), whose `signoff run`
+Every figure below comes from one clean CI run (`.ci/run` on a fresh clone, commit 4cd8682), whose `signoff run`
 holds each to the specification's limit. The ring VCO is extracted from its layout (Magic, capacitance only), every
 other analog block is simulated from its schematic with junction areas and estimated wire loads, SNDR and SFDR come
 from the model of errors and noise on the block parameters of the same corner, and the decimator's figures come from
@@ -81,7 +80,7 @@ its routed netlist. Margin is the worst figure's distance from the limit, negati
 | mean code against 7.5 − 20/V (vin − 0.6 V), typical | ≤ 0.5 LSB | 0.006 to 0.063 LSB | | | 0.438 LSB | dc_codes |
 | mean code against 7.5 − 20/V (vin − 0.6 V) | ≤ 1 LSB | 0.006 to 0.063 LSB | 0.022 to 0.438 LSB | 0.006 to 0.406 LSB | 0.562 LSB | dc_codes |
 | span of the 64 measured codes | ≤ 4 LSB | 1 to 2 | 1 to 2 | 2 to 4 | 0 | dc_codes |
-| power with the decimator, typical | ≤ 4.5 mW | 6.68 to 7.40 mW, unmet | | | −2.90 mW | dc_codes (analog), make decimator (decimator, 4.84 mW) |
+| power with the decimator, typical | ≤ 4.5 mW | 4.56 to 5.28 mW, unmet | | | −0.78 mW | dc_codes (analog), make decimator (decimator, 2.71 mW) |
 | VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 2.21 % | no figure, a V-to-I device leaves saturation in the sweep | no figure, the same | unmet | model bench, extracted VCO |
 | VCO centre after trim, 27 C | ≤ 2 % | 0.574 % | 0.185 % | 1.202 % | 0.80 % | vco_trim |
 | trim range down | ≥ 25 % | 34.47 % | 34.01 % | 35.90 % | 9.01 % | vco_trim |
@@ -90,14 +89,14 @@ its routed netlist. Margin is the worst figure's distance from the limit, negati
 | ring start-up from reset | ≤ 20 ns | 0.33 ns | 10.98 ns | 0.25 ns | 9.02 ns | vco_startup |
 | integrator loop phase margin at slow, 1.14 V, 105 C | ≥ 55° | | 69.1° | | 14.1° | ota_loop |
 | integrator loop phase margin | ≥ 55° | 61.7° | 59.8° | 61.1° | 4.8° | ota_loop |
-| input-referred noise over 8 MHz, an estimate from .noise | ≤ 60 µV | 111.6 µV | 128.2 µV | 101.4 µV | −68.2 µV | noise deck |
-| SNDR, −3 dBFS at 1.526 MHz, bitstream | ≥ 62 dB | 45.85 dB | 39.02 dB | 47.37 dB | −22.98 dB | model |
-| SNDR, five mismatch samples | ≥ 62 dB | 44.89 to 45.69 dB | | | −17.11 dB | model |
-| SFDR (stretch) | ≥ 72 dBc | 46.29 dBc | 39.64 dBc | 47.78 dBc | −32.36 dBc | model |
+| input-referred noise over 8 MHz, an estimate from .noise at the ring's stage currents | ≤ 60 µV | 113.4 µV | 130.6 µV | 102.8 µV | −70.6 µV | noise deck |
+| SNDR, −3 dBFS at 1.526 MHz, bitstream | ≥ 62 dB | 45.80 dB | 39.02 dB | 47.35 dB | −22.98 dB | model |
+| SNDR, five mismatch samples | ≥ 62 dB | 44.87 to 45.66 dB | | | −17.13 dB | model |
+| SFDR (stretch) | ≥ 72 dBc | 46.26 dBc | 39.63 dBc | 47.77 dBc | −32.37 dBc | model |
 | decimator testbench failures | 0 | 0 | | | 0 | decimator_bench, Icarus |
 | decimator unknown outputs after reset | 0 | 0 | | | 0 | decimator_bench, Icarus |
-| decimator setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.099 ns | | | 0.099 ns | decimator_flow, routed netlist |
-| decimator hold slack | ≥ 0 ns | 0.116 ns | | | 0.116 ns | decimator_flow, routed netlist |
+| decimator setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.084 ns | | | 0.084 ns | decimator_flow, routed netlist |
+| decimator hold slack | ≥ 0 ns | 0.119 ns | | | 0.119 ns | decimator_flow, routed netlist |
 | decimator routing and antenna violations | 0 | 0 | | | 0 | decimator_flow |
 
 The ring VCO's own configuration passes DRC, LVS and its start-up row at the three corners (SIGNOFF PASS). The
@@ -105,19 +104,20 @@ model bench also prints, in the same run:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR at data[11:0] | 46.14 dB | 39.28 dB | 47.60 dB |
-| HD2 | −46.29 dBc | −39.64 dBc | −47.78 dBc |
+| SNDR at data[11:0] | 46.06 dB | 39.28 dB | 47.58 dB |
+| HD2 | −46.26 dBc | −39.63 dBc | −47.77 dBc |
 | loop a, b | 0.46, 0.47 | 0.32, 0.38 | 0.64, 0.54 |
 | largest pole radius, codes 2.5 to 12.5 | 0.79 | 0.82 | 0.79 |
 | peak NTF | 1.89 | 1.96 | 2.05 |
 | count range, 0 dBFS sine | 2 to 13 | 2 to 13 | 2 to 13 |
-| SNDR with the double flip's own charge taken out | 56.85 dB | 41.69 dB | 56.61 dB |
+| SNDR with the double flip's own charge taken out | 56.89 dB | 41.67 dB | 56.40 dB |
 | SNDR with every error term taken out | 68.50 dB | 62.94 dB | 77.30 dB |
 
 The rows that are missed stand in signoff/pending with their cause. SNDR is set by the charge that a double flip
 leaves in the integrator off that of a fall and a rise, along the hinge at c[n] + c[n−1] = 15, and then by the
-thermal noise (doc/notes/model_sndr.md). The power row is missed by the decimator, whose clock tree and register
-clocking alone take 3.07 mW (doc/notes/decimator_power.md).
+thermal noise (doc/notes/model_sndr.md). The power row is missed by the decimator, which draws 2.71 mW with its
+bits taken in four banks and its logic at a quarter of the clock, against about 1.9 mW that the analog part leaves
+(doc/notes/decimator_power.md).
 
 ## Curves
 
