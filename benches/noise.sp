@@ -73,7 +73,9 @@ xwictl ictl 0 cparasitic c=8f
 * stage currents
 * A held ring carries no starving current, so fifteen starving devices of each kind sit on the ring's buses with
 * their drains held mid-swing, one for each stage. The pmos bus vbp is a net inside the vco and is reached by its
-* flattened name, which keeps the extracted cell whole.
+* flattened name, which keeps the extracted cell whole. Each probe is the size of a stage's starving device in
+* noovar_vco (3/0.13 um pmos, 1/0.13 um nmos), so it carries a stage's current. The probes double the gate load on
+* each bus, which moves the buses' poles, some hundreds of MHz, and not the band below 8 MHz.
 vhalf half 0 {vdd/2}
 vprobe_p drain_p half 0
 vprobe_n half drain_n 0

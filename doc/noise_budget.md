@@ -102,8 +102,8 @@ behavioural source gives f ∝ Ip In/(Ip + In) from their currents. Each stage's
 discharged by its NMOS chain through the same node, and the switch pair is drawn 2:1 for mobility, so the next stage
 switches near mid-rail and a rise and a fall move the same charge Q. The period is then 15 Q (1/Ip + 1/In), and .noise
 linearizes the source at the operating point to df/f = In/(Ip + In) · dIp/Ip + Ip/(Ip + In) · dIn/In, half and half at
-equal currents. The PMOS bus is a net inside the extracted VCO and is reached by its flattened name, so the deck adds
-no probe to any cell. The deck refuses a figure when a device has left saturation, when vint misses vmid by more than
+equal currents. The PMOS bus is a net inside the extracted VCO and is reached by its flattened name, so the deck's probes
+stay outside the cells. The deck refuses a figure when a device has left saturation, when vint misses vmid by more than
 5 mV, or when the two kinds of stage current differ by more than a factor of 2.
 
 The deck writes every device's spectrum, and benches/noise_post.py ranks them by their input-referred share, gives the
@@ -130,8 +130,8 @@ add to the deck's own total within 1 %.
 | 4 | signal sink degeneration, 26.06 µV | signal sink degeneration, 31.94 µV | Rin, 24.64 µV |
 | 5 | Rin, 22.96 µV | replica sink degeneration, 26.85 µV | OTA input device, 21.92 µV |
 
-The runs are `signoff sim signoff/noovar.toml noise --corner CORNER --samples 0` on the schematic with the ring VCO
-extracted. Reading the stage currents adds the PMOS master and the NMOS mirror, which the control pin left out, and
+The runs are `signoff sim signoff/noovar.toml noise --corner CORNER --samples 0` at commit 10f9c26, on the schematic
+with the ring VCO extracted, and the clean CI run of commit 4cd8682 gave the same three figures. Reading the stage currents adds the PMOS master and the NMOS mirror, which the control pin left out, and
 raises the figure by 1.8 µV at typical. The ring's four master devices give 13.8 (NMOS master), 10.4 (PMOS master),
 7.2 (degeneration) and 6.6 µV (NMOS mirror) at typical.
 

@@ -5,11 +5,14 @@ under the specification's 4.5 mW. The first decimator, with every register on th
 (`make decimator` in the CI runs of commits 05f9f45 and 4025ae8). Every figure below is from `make decimator`: a
 gate-level simulation of the routed netlist with its SDF in Icarus, driven by the model's -3 dBFS bitstream, read by
 OpenSTA with the typical Liberty and the routed parasitics. Slacks are from decimator_flow at the slow and fast
-Liberty corners with a 5 % derate.
+Liberty corners with a 5 % derate. The attempts ran as uncommitted variants of the RTL on top of commit 1f8d8fa, and
+the clean CI run of commit 4cd8682 gave the product's figures again (2.71 mW, +0.084 ns, +0.119 ns).
 
 ## Cause
 
-A sg13g2_dfrbpq_1 costs about 40 uW at 500 MHz, clock pin, output and wire together, and about 10 uW at 125 MHz. The
+A sg13g2_dfrbpq_1 costs about 40 uW at 500 MHz, clock pin, output and wire together, and about 10 uW at 125 MHz
+(OpenSTA's power by instance on the product's routed netlist and its bitstream activity: the phase count's flops
+and the count registers). The
 first decimator held 70 registers on the full clock: 30 to take and hold the bits, 7 for the counts, 28 in the
 sectioned integrators. Its clock tree took 1.04 mW, the registers' clocking 2.02 mW and the logic 1.77 mW.
 

@@ -16,7 +16,8 @@ before, so the loss sits in that term alone.
 
 The edge deck fits the charge of each sample to the codes and the double flips. A glitch should remove the charge of
 a fall and a rise, and the deviation from that is the term that sets the harmonic. Three runs of the edge deck at
-typical (`python3 noovar/edges.py`, schematic) separate it:
+typical (`python3 noovar/edges.py`, schematic) separate it: the held node and the cascoded OTA at commit 55011df,
+which carried that OTA, and the OTA of record at commit 1f8d8fa, whose OTA is the product's:
 
 | Summing node | Double flip's deviation | Fit residual |
 |---|---|---|
