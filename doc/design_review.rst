@@ -438,3 +438,23 @@ trim arithmetic, the range table (Kvco about 670 MHz/V), the Vx divider's ratio 
 shares, reset and release, start-up apart from V5, and the typical centre's power. Not shown either way: the sink's
 drain-voltage effect at l = 0.13 um, the amplifier's flicker noise and DC gain, the replica amplifier, and code 15's
 current at slow_cold.
+
+Cases shown on the built circuit
+--------------------------------
+
+Each case below was shown by a run on the built circuit after the reviews above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - rst_n released soon after power-up lets the ring start before its bias and V-to-I settle.
+     - moderate
+     - The datasheet holds rst_n low 17 ns after vdd and ibias reach their levels.
+     - vco_startup at every corner, with that hold.

@@ -97,8 +97,8 @@ every row with its margin.
 | trim range down / up (at 27 C) | ≥ 25 % each | 34.5 / 30.3 % | 34.0 / 29.3 % | 35.9 / 32.4 % | vco_trim |
 | VCO centre after trim, five mismatch samples | ≤ 2 % | 0.20 to 1.32 % | | | vco_trim |
 | VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 2.21 % | no figure, a V-to-I device leaves saturation in the sweep | no figure, the same | model |
-| ring start-up from reset, in the modulator | ≤ 20 ns | 0.33 ns | 10.98 ns | 0.25 ns | vco_startup |
-| ring start-up from reset, VCO alone | ≤ 20 ns | 0.33 ns | 0.45 ns | 0.26 ns | vco.toml |
+| ring start-up from reset, in the modulator, rst_n released 17 ns after vdd and ibias reach their levels | ≤ 20 ns | 0.33 ns | 10.98 ns | 0.25 ns | vco_startup |
+| ring start-up from reset, VCO alone, rst_n released 17 ns after vdd and the tuning current reach their levels | ≤ 20 ns | 0.33 ns | 0.45 ns | 0.26 ns | vco.toml |
 | integrator loop phase margin | ≥ 55° | 61.7° | 59.8° (69.1° at 105 C) | 61.1° | ota_loop |
 | input-referred noise, 8 MHz band | ≤ 60 µV | 113.4 µV, unmet | 130.6 µV, unmet | 102.8 µV, unmet | noise, an estimate from .noise at the ring's stage currents |
 | SNDR, −3 dBFS at 1.526 MHz | ≥ 62 dB | 45.80 dB, unmet (44.87 to 45.66 dB in five mismatch samples) | 39.02 dB, unmet | 47.35 dB, unmet | model |
@@ -267,7 +267,7 @@ range (signoff/pending) are the cause of all of these but noise.
 | vrefp, vrefn | reference | 1.20 V, 0 V | DAC references and the XORs' supply |
 | ibias | analog in | 20 µA sunk | bias |
 | clk | digital in | 500 MHz | sampler clock |
-| rst_n | digital in | low active | holds the ring, clears the sampler and resets the integrator |
+| rst_n | digital in | low active | holds the ring, clears the sampler and resets the integrator; must stay low for at least 17 ns after vdd and ibias reach their levels |
 | test_open | digital in | high active | ties the tuning input to vmid and holds the integrator in reset |
 | trim[4:0] | digital in | | VCO bias trim, mid code 16 |
 | bits[14:0] | digital out | | XOR outputs, buffered, to the decimator |

@@ -31,7 +31,7 @@ and data[11:0] is 256 times the mean code over a triangle of 31 samples.
 | vrefp, vrefn | reference | 1.20 V, 0 V | DAC references and the XORs' supply |
 | ibias | analog in | 20 µA sunk | bias |
 | clk | digital in | 500 MHz | sampler and decimator clock |
-| rst_n | digital in | low active | holds the ring, clears the sampler and the decimator, resets the integrator |
+| rst_n | digital in | low active | holds the ring, clears the sampler and the decimator, resets the integrator; must stay low for at least 17 ns after vdd and ibias reach their levels |
 | test_open | digital in | high active | ties the tuning input to vmid and holds the integrator in reset |
 | trim[4:0] | digital in | | VCO bias trim, mid code 16 |
 | bits[14:0] | digital out | | XOR outputs, buffered, to the decimator |
@@ -45,7 +45,7 @@ and data[11:0] is 256 times the mean code over a triangle of 31 samples.
 | Mode | Pins | Behaviour |
 |---|---|---|
 | conversion | rst_n high, test_open low | the loop runs, bits[14:0] carry one code a cycle and data[11:0] one word in 16 cycles |
-| reset | rst_n low | ring stage 0 held, both flop ranks and the decimator cleared, integrator shorted. The integrator opens at the second clock edge after rst_n rises, and the first two codes are discarded. valid rises with the fourth word |
+| reset | rst_n low | ring stage 0 held, both flop ranks and the decimator cleared, integrator shorted. After power-up rst_n must stay low for at least 17 ns after vdd and ibias reach their levels, since the bias and the V-to-I settle about 16 ns after the supply ramp, and an earlier release can miss the start-up row. The integrator opens at the second clock edge after rst_n rises, and the first two codes are discarded. valid rises with the fourth word |
 | open-loop test | test_open high | the tuning input is tied to vmid and the integrator held in reset, so the ring runs at its centre frequency and the codes count it |
 | trim | trim[4:0] | the tuning current scales as (30 + trim)/46, so the centre frequency and Kvco move together |
 
@@ -86,7 +86,7 @@ its routed netlist. Margin is the worst figure's distance from the limit, negati
 | trim range down | ≥ 25 % | 34.47 % | 34.01 % | 35.90 % | 9.01 % | vco_trim |
 | trim range up | ≥ 25 % | 30.34 % | 29.30 % | 32.37 % | 4.30 % | vco_trim |
 | VCO centre after trim, five mismatch samples | ≤ 2 % | 0.20 to 1.32 % | | | 0.68 % | vco_trim |
-| ring start-up from reset | ≤ 20 ns | 0.33 ns | 10.98 ns | 0.25 ns | 9.02 ns | vco_startup |
+| ring start-up from reset, rst_n released 17 ns after vdd and ibias reach their levels | ≤ 20 ns | 0.33 ns | 10.98 ns | 0.25 ns | 9.02 ns | vco_startup |
 | integrator loop phase margin at slow, 1.14 V, 105 C | ≥ 55° | | 69.1° | | 14.1° | ota_loop |
 | integrator loop phase margin | ≥ 55° | 61.7° | 59.8° | 61.1° | 4.8° | ota_loop |
 | input-referred noise over 8 MHz, an estimate from .noise at the ring's stage currents | ≤ 60 µV | 113.4 µV | 130.6 µV | 102.8 µV | −70.6 µV | noise deck |
