@@ -167,9 +167,22 @@ $(DECIMATOR_BUILD)/power.txt: $(DECIMATOR_ODB) $(BITSTREAM) $(addprefix $(DECIMA
   tests/decimator/noovar_decimator_power_tb.sv noovar/decimator.py noovar/decimate.py
 	$(PYTHON) $(DECIMATOR_FLOW)/power.py --build $(DECIMATOR_BUILD) --bitstream $(BITSTREAM)
 
-# the sampler's bit timing at slow_cold and fast_hot, the decimator's input delays (about a cpu minute each)
+# the bit timing bench at the five crossings and at the kit's two Liberty corners, outside ci (about 4 cpu minutes
+# a run, WORKERS at a time); the Liberty corners give the decimator's input delays, and the record goes to doc/runs/
+BIT_TIMING_RUNS = benches/crossings.toml:slow_hot benches/crossings.toml:fast_hot_low benches/crossings.toml:fast_cold \
+  benches/crossings.toml:slow_cold_bcs benches/crossings.toml:fast_hot_wcs \
+  benches/liberty_corners.toml:slow_liberty benches/liberty_corners.toml:fast_liberty
 bit_timing:
-	for corner in slow_cold fast_hot; do echo "$$corner"; $(PYTHON) noovar/bit_timing.py $$corner; done
+	mkdir -p build/bit_timing
+	echo "$(COMMIT)" > build/bit_timing/commit
+	echo $(BIT_TIMING_RUNS) | tr ' ' '\n' | xargs -P $(WORKERS) -I RUN sh -c \
+	  'config=$${1%%:*}; corner=$${1##*:}; signoff sim $$config bit_timing --corner $$corner --samples 0 \
+	    --out build/bit_timing/$$corner > build/bit_timing/$$corner.log 2>&1' sh RUN
+	{ echo "Commit $$(cat build/bit_timing/commit). signoff sim CONFIG bit_timing --corner CORNER --samples 0"; \
+	  echo "Schematic sampler and DAC, the routed decimator's capture path from make decimator."; \
+	  for run in $(BIT_TIMING_RUNS); do corner=$${run##*:}; echo; echo "$$corner ($${run%%:*})"; \
+	    cat build/bit_timing/$$corner/spec/bit_timing/$$corner/command.log; done; } 2>&1 | tee doc/runs/bit_timing.txt
+	test $$(grep -c '^setup_margin_ns = ' doc/runs/bit_timing.txt) -eq $(words $(BIT_TIMING_RUNS))
 
 clean:
 	rm -rf build
