@@ -159,7 +159,7 @@ DECIMATOR_ODB = $(DECIMATOR_BUILD)/results/ihp-sg13g2/decimator/base/6_final.odb
 BITSTREAM ?= tests/cases/model_bitstream.txt
 decimator: $(DECIMATOR_BUILD)/power.txt
 
-$(DECIMATOR_ODB): rtl/noovar_decimator.sv $(addprefix $(DECIMATOR_FLOW)/,config.mk constraint.sdc make_tracks.tcl fastroute.tcl)
+$(DECIMATOR_ODB): rtl/noovar_decimator.sv $(addprefix $(DECIMATOR_FLOW)/,config.mk constraint.sdc make_tracks.tcl fastroute.tcl dont_touch.tcl cts_release.tcl)
 	rm -rf $(DECIMATOR_BUILD) && mkdir -p $(DECIMATOR_BUILD)
 	$(MAKE) -C $(DECIMATOR_BUILD) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(DECIMATOR_FLOW)/config.mk NUM_CORES=2
 

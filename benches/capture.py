@@ -27,9 +27,9 @@ INPUT_WIRE = "5f"
 # clk starts two edges before rst_n rises, and rst_n rises 1 ns after an edge, away from the edges of both ranks
 # and of the banks
 FIRST_EDGE = trim.RELEASE_NS * 1e-9 - 3e-9
-# Bank 3 alone runs on transistors, the earliest to capture at slow_cold (1.57 ns after the rising edge of clk,
-# the others 1.62 to 1.76 ns), and the other banks stay as Liberty pin loads. With all four the deck took 5.7 cpu s
-# a simulated ns at slow_cold against 3.5 with bank 3 alone, so two runs would pass the bench's 25 cpu minutes.
+# Bank 3 alone runs on transistors, and the other banks stay as Liberty pin loads. It captures within 3 ps of the
+# earliest bank at slow_cold (2.14 ns after the rising edge of clk, bank 1 2.23 ns). With all four the deck took
+# 5.7 cpu s a simulated ns at slow_cold against 3.5 with bank 3 alone, so two runs would pass 25 cpu minutes.
 BANKS = (3,)
 LONGEST_MINUTES = 25
 

@@ -16,7 +16,7 @@ import dc_codes  # noqa: E402
 from noovar import blocks, codes, cosim, decimate, edges, spice, trim  # noqa: E402
 
 VERILOG = [ROOT / "tests" / "decimator" / "noovar_decimator_cosim.v", ROOT / "rtl" / "noovar_decimator.sv",
-           ROOT / "tests" / "cases" / "sg13g2_lgcp_1.v"]
+           ROOT / "tests" / "cases" / "sg13g2_lgcp_1.v", ROOT / "tests" / "cases" / "sg13g2_dlygate4sd1_1.v"]
 VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
 SAMPLES = 146
 LEAST_WORDS = 3

@@ -25,7 +25,7 @@ def time_corner(corner, folder):
     environment = dict(os.environ, DECIMATOR_ODB=str(RESULTS / "6_final.odb"),
                        DECIMATOR_LIBERTY=str(LIBERTY / CORNERS[corner]),
                        DECIMATOR_SDC=str(ROOT / "flow/decimator/constraint.sdc"),
-                       DECIMATOR_SPEF=str(RESULTS / "6_final.spef"))
+                       DECIMATOR_SPEF=str(RESULTS / "6_final.spef"), DECIMATOR_SIDE=corner)
     done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow/decimator/timing.tcl")],
                           env=environment, capture_output=True, text=True, timeout=600)
     log = done.stdout + done.stderr

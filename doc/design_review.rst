@@ -110,15 +110,14 @@ the design, and no limit of the specification was eased.
      - No timing is agreed between bits[14:0] and the decimator. The early rank-2 clock clears the bits about 0.3 ns
        after clk at the fast corner, which a late decimator clock tree can capture as zeros.
      - serious
-     - The decimator takes bits[14:0] on falling clock edges, in the middle of their window, into four banks in
-       turn, with no logic ahead of them. The flow gets the sampler's simulated latest change (0.951 ns at slow_cold) and
-       earliest clearing (0.350 ns at fast_hot) after the rising edge as input delays (``make bit_timing``, commit
-       108ea86, the schematic sampler with its bit buffers).
-     - decimator_flow at the slow and fast Liberty corners with a 5% derate. The capture on the falling edges meets
-       setup and hold at both, and one level of full adders ahead of the banks missed setup by 0.25 ns at the slow
-       corner (doc/notes/decimator_power.md). The d_cosim run with the transistor modulator at typical
-       (``make cosim``, doc/runs/decimator_cosim.txt, commit e77828e) gave seven words equal to the reference
-       decimation of its own bits.
+     - The decimator takes bits[14:0] into four banks in turn, each on the falling edge that ends its gate's pulse
+       behind three delay cells, late in the bits' window, with no logic ahead of them. The flow times each Liberty
+       corner with the bit timing at that corner's own process, supply and temperature (``make bit_timing``).
+     - decimator_flow at the slow and fast Liberty corners with a 5% derate, and the rows bits_setup_margin,
+       bits_hold_margin and bits_capture on transistors (L2). One level of full adders ahead of the banks missed setup
+       by 0.25 ns at the slow corner (doc/notes/decimator_power.md). The d_cosim run with the transistor modulator at
+       typical (``make cosim``, doc/runs/decimator_cosim.txt, commit e77828e, before the delay cells) gave seven words
+       equal to the reference decimation of its own bits.
    * - S3
      - The budgeted error powers add to 61.0 to 61.7 dB before jitter and mismatch, and the loop suppression of
        tuning errors is a / (2 pi f Ts), 13 at a = 0.75 and 10 with slow passives, not 18.
@@ -458,3 +457,8 @@ Each case below was shown by a run on the built circuit after the reviews above.
      - moderate
      - The datasheet holds rst_n low 17 ns after vdd and ibias reach their levels.
      - vco_startup at every corner, with that hold.
+   * - L2
+     - At slow_cold a phase edge near rank 1's sampling instant delays a bit past the banks' capture.
+     - serious
+     - Three delay cells in each bank's clock move the capture late in the bits' window.
+     - bits_setup_margin, bits_hold_margin, bits_capture.

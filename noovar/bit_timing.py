@@ -38,9 +38,8 @@ LEAVES = ("clock_late0", "clock_late1")
 LEAF_STAGES = (range(0, 8), range(8, 15))
 DIRECTIONS = {"r": "rising", "f": "falling"}
 
-# the decimator's wire at the macro, and what its capture puts on clk
+# the decimator's wire at the macro
 INPUT_WIRE = "5f"
-CLOCK_LOAD = "24.2f"
 RESULTS = spice.ROOT / "build/decimator/results/ihp-sg13g2/decimator/base"
 LIBERTY = spice.KIT / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
@@ -147,18 +146,18 @@ def saved_nodes(probes):
     return names, vectors
 
 
-def deck(prefix, toggles, stop, vdd, capture_slice=None, step=STEP):
+def deck(prefix, toggles, stop, vdd, capture_slice=None, clock_input="", step=STEP):
     """The sampler deck. capture_slice is (subcircuit, probes) of the decimator's capture, or None for a search run,
-    which loads the bits with their wire alone and clk with the slice's input capacitance."""
+    which loads the bits with their wire alone and clk with clock_input, the decimator's cells on clk."""
     nodes = " ".join(f"p{k}" for k in range(STAGES))
     bits = " ".join(f"x{k}" for k in range(STAGES))
     ports = " ".join(f"b{k}" for k in range(STAGES))
     wires = "\n".join(f"cwire{k} b{k} 0 {INPUT_WIRE}" for k in range(STAGES))
-    slice_text, probes = capture_slice or ("", None)
+    slice_text, probes = capture_slice or (clock_input, None)
     if capture_slice:
         load = f"xcapture clk {ports} vdd vdd vdd 0 decimator_capture"
     else:
-        load = f"cclock clk 0 {CLOCK_LOAD}"
+        load = "xclockinput clk vdd 0 decimator_clock_input"
     saved = " ".join(saved_nodes(probes)[1])
     return f"""* sampler bits into the decimator's capture, phases swept through rank 1's instant
 {prefix}
@@ -554,6 +553,8 @@ def sweep(prefix, folder, vdd, results=RESULTS):
         raise TimingError(f"{results} holds no routed decimator, which make decimator writes")
     slice_text, probes = capture.build(results, LIBERTY, spice.STDCELLS, flop_banks=[])
     capture_slice = (kit_cells(prefix, slice_text) + slice_text, probes)
+    clock_text = capture.build_clock_input(results, LIBERTY, spice.STDCELLS)
+    clock_input = kit_cells(prefix, clock_text) + clock_text
 
     cpu, history = 0.0, []
     for run in range(SEARCH_RUNS + EXTRA_RUNS):
@@ -562,7 +563,7 @@ def sweep(prefix, folder, vdd, results=RESULTS):
         toggles = schedule(search_plan(run, history), len(DIRECTIONS))
         place = folder / f"search{run}"
         stop = clock_edges(2 * len(DIRECTIONS))[-1] + RESOLVE
-        _, seconds = spice.run(deck(prefix, toggles, stop, vdd), place, "bits")
+        _, seconds = spice.run(deck(prefix, toggles, stop, vdd, clock_input=clock_input), place, "bits")
         cpu += seconds
         times, traces = read_waveforms(place / "bits.txt", saved_nodes(None)[0])
         history.append(rank_outcomes(times, traces, toggles, len(DIRECTIONS), vdd))

@@ -220,14 +220,58 @@ def subcircuit(instances, wires, pin_caps, order, name="decimator_capture", flop
     return "\n".join(text) + "\n", probes
 
 
+def clock_input(instances, wires, pin_caps, order, name="decimator_clock_input"):
+    """The cells that clk drives in the routed decimator, each output loaded by its wire and the Liberty pins behind
+    it, as a .subckt with ports clk, vdd and vss: the load that the decimator puts on clk."""
+    lines, loads = [], []
+    driven = sorted(instance for instance, (cell, pins) in instances.items()
+                    if any(net == "clk" and pin not in OUTPUTS for pin, net in pins.items()))
+    if not driven:
+        raise SliceError("clk drives no cell")
+    for instance in driven:
+        cell, pins = instances[instance]
+        if cell not in order:
+            raise SliceError(f"{cell} is not in the kit's cell library")
+        nodes = []
+        for pin in order[cell]:
+            if pin.upper() in ("VDD", "VSS"):
+                nodes.append(pin.lower())
+            elif pins.get(pin) == "clk":
+                nodes.append("clk")
+            elif pin in OUTPUTS and pin in pins:
+                net = pins[pin]
+                total = wires.get(net, 0.0)
+                for other, (other_cell, other_pins) in instances.items():
+                    for other_pin, connected in other_pins.items():
+                        if connected == net and other_pin not in OUTPUTS:
+                            if other_pin not in pin_caps.get(other_cell, {}):
+                                raise SliceError(f"no Liberty capacitance for {other_cell} pin {other_pin}")
+                            total += pin_caps[other_cell][other_pin]
+                nodes.append(_spice_net(net))
+                loads.append(f"cload{len(loads)} {_spice_net(net)} vss {total:.4e}")
+            else:
+                raise SliceError(f"{instance} ({cell}) takes clk with pin {pin} left over")
+        lines.append(f"x{_spice_net(instance)[2:]} {' '.join(nodes)} {cell}")
+    if wires.get("clk", 0.0) > 0:
+        loads.append(f"cload{len(loads)} clk vss {wires['clk']:.4e}")
+    return "\n".join([f".subckt {name} clk vdd vss"] + lines + loads + [f".ends {name}"]) + "\n"
+
+
 def build(results, liberty, cells, flop_banks=range(BANKS)):
     """The slice and its probes from a flow's results folder (6_final.v and 6_final.spef), a Liberty file and the
     kit's cell library."""
+    return subcircuit(*_views(results, liberty, cells), flop_banks=flop_banks)
+
+
+def build_clock_input(results, liberty, cells):
+    """The load that the routed decimator puts on clk, from the same views as build()."""
+    return clock_input(*_views(results, liberty, cells))
+
+
+def _views(results, liberty, cells):
     results = Path(results)
     for path in (results / "6_final.v", results / "6_final.spef", Path(liberty), Path(cells)):
         if not Path(path).is_file():
             raise SliceError(f"{path} is missing")
-    return subcircuit(read_verilog((results / "6_final.v").read_text()),
-                      read_spef((results / "6_final.spef").read_text()),
-                      read_pin_capacitance(Path(liberty).read_text()),
-                      read_subcircuit_pins(Path(cells).read_text()), flop_banks=flop_banks)
+    return (read_verilog((results / "6_final.v").read_text()), read_spef((results / "6_final.spef").read_text()),
+            read_pin_capacitance(Path(liberty).read_text()), read_subcircuit_pins(Path(cells).read_text()))

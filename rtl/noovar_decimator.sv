@@ -10,22 +10,48 @@ module noovar_decimator (
 
     localparam int BANKS = 4;
 
-    // A Johnson count, 00 01 11 10, whose flops toggle every other cycle, opens one bank's clock gate a cycle. Each
-    // bank takes bits[14:0] on the falling edge that ends its gate's pulse, in the middle of the window in which the
-    // sampler holds them, and everything behind the banks runs once in four cycles, since a flop's clock pin at
-    // 500 MHz costs more than its logic. Not even one level of logic fits ahead of the banks at the slow Liberty
-    // corner. Bank 0's gate stays open for the first two cycles after reset, so bank 0 takes the first sample and
-    // then the second over it.
+    // A Johnson count, 00 01 11 10, whose flops toggle every other cycle, opens one bank's clock gate a cycle, and
+    // everything behind the banks runs once in four cycles, since a flop's clock pin at 500 MHz costs more than its
+    // logic. Not even one level of logic fits ahead of the banks at the slow Liberty corner. Bank 0's gate stays open
+    // for the first two cycles after reset, so bank 0 takes the first sample and then the second over it.
     logic [1:0] phase;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) phase <= '0;
         else        phase <= {phase[0], ~phase[1]};
 
+    logic [BANKS-1:0] bank_gated;
+    sg13g2_lgcp_1 bank_gate_0 (.GCLK(bank_gated[0]), .CLK(clk), .GATE(phase == 2'b00));
+    sg13g2_lgcp_1 bank_gate_1 (.GCLK(bank_gated[1]), .CLK(clk), .GATE(phase == 2'b01));
+    sg13g2_lgcp_1 bank_gate_2 (.GCLK(bank_gated[2]), .CLK(clk), .GATE(phase == 2'b11));
+    sg13g2_lgcp_1 bank_gate_3 (.GCLK(bank_gated[3]), .CLK(clk), .GATE(phase == 2'b10));
+
+    // The bits are valid from their latest change, late in the sampler's resolution tail at the slow corners, until
+    // the early rank clears them after the next rising edge. Each bank takes them on the falling edge that ends its
+    // gate's pulse behind three delay cells, which move the capture into that window. The smallest delay cell tracks
+    // the sampler's delays over temperature, where the largest grows by a fifth from -40 to 105 C.
     logic [BANKS-1:0] bank_clk;
-    sg13g2_lgcp_1 bank_gate_0 (.GCLK(bank_clk[0]), .CLK(clk), .GATE(phase == 2'b00));
-    sg13g2_lgcp_1 bank_gate_1 (.GCLK(bank_clk[1]), .CLK(clk), .GATE(phase == 2'b01));
-    sg13g2_lgcp_1 bank_gate_2 (.GCLK(bank_clk[2]), .CLK(clk), .GATE(phase == 2'b11));
-    sg13g2_lgcp_1 bank_gate_3 (.GCLK(bank_clk[3]), .CLK(clk), .GATE(phase == 2'b10));
+    logic [2:0] delayed_0, delayed_1, delayed_2, delayed_3;
+    sg13g2_dlygate4sd1_1 bank_delay_0_0 (.X(delayed_0[0]), .A(bank_gated[0]));
+    sg13g2_dlygate4sd1_1 bank_delay_0_1 (.X(delayed_0[1]), .A(delayed_0[0]));
+    sg13g2_dlygate4sd1_1 bank_delay_0_2 (.X(delayed_0[2]), .A(delayed_0[1]));
+
+    sg13g2_dlygate4sd1_1 bank_delay_1_0 (.X(delayed_1[0]), .A(bank_gated[1]));
+    sg13g2_dlygate4sd1_1 bank_delay_1_1 (.X(delayed_1[1]), .A(delayed_1[0]));
+    sg13g2_dlygate4sd1_1 bank_delay_1_2 (.X(delayed_1[2]), .A(delayed_1[1]));
+
+    sg13g2_dlygate4sd1_1 bank_delay_2_0 (.X(delayed_2[0]), .A(bank_gated[2]));
+    sg13g2_dlygate4sd1_1 bank_delay_2_1 (.X(delayed_2[1]), .A(delayed_2[0]));
+    sg13g2_dlygate4sd1_1 bank_delay_2_2 (.X(delayed_2[2]), .A(delayed_2[1]));
+
+    sg13g2_dlygate4sd1_1 bank_delay_3_0 (.X(delayed_3[0]), .A(bank_gated[3]));
+    sg13g2_dlygate4sd1_1 bank_delay_3_1 (.X(delayed_3[1]), .A(delayed_3[0]));
+    sg13g2_dlygate4sd1_1 bank_delay_3_2 (.X(delayed_3[2]), .A(delayed_3[1]));
+
+    assign bank_clk = {delayed_3[2], delayed_2[2], delayed_1[2], delayed_0[2]};
+
+    // the registers behind the banks on bank 2's pulse without the delay
+    logic group_clk;
+    sg13g2_lgcp_1 group_gate (.GCLK(group_clk), .CLK(clk), .GATE(phase == 2'b11));
 
     // one vector a bank, since each has its own clock
     logic [14:0] bank_0, bank_1, bank_2, bank_3;
@@ -66,7 +92,7 @@ module noovar_decimator (
     endfunction
 
     logic [3:0] count_first, count_second;
-    always_ff @(negedge bank_clk[2] or negedge rst_n)
+    always_ff @(negedge group_clk or negedge rst_n)
         if (!rst_n) count_first <= '0;
         else        count_first <= popcount(bank_0);
 
@@ -80,7 +106,7 @@ module noovar_decimator (
 
     logic [5:0] group_sum;
     logic [6:0] group_weighted;
-    always_ff @(negedge bank_clk[2] or negedge rst_n)
+    always_ff @(negedge group_clk or negedge rst_n)
         if (!rst_n) begin
             group_sum      <= '0;
             group_weighted <= '0;
@@ -93,7 +119,7 @@ module noovar_decimator (
     // sum, and the second, which adds the first's value ahead of each sample, by four times the first plus the
     // weighted sum. Their own paths have four cycles.
     logic [11:0] first, second;
-    always_ff @(negedge bank_clk[2] or negedge rst_n)
+    always_ff @(negedge group_clk or negedge rst_n)
         if (!rst_n) begin
             first  <= '0;
             second <= '0;
@@ -106,7 +132,7 @@ module noovar_decimator (
     // second integrator's add and the combs five half cycles. The phase term makes the paths from the group count
     // into the gate and into valid two cycles long at least (a multicycle path in the constraints).
     logic [1:0] group_count;
-    always_ff @(negedge bank_clk[2] or negedge rst_n)
+    always_ff @(negedge group_clk or negedge rst_n)
         if (!rst_n) group_count <= '0;
         else        group_count <= group_count + 2'd1;
 

@@ -173,3 +173,20 @@ def test_liberty_and_cell_library_readers():
     assert capture.read_pin_capacitance(liberty) == {"sg13g2_buf_1": {"A": pytest.approx(2.5e-15)}}
     assert capture.read_subcircuit_pins(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n") == {
         "sg13g2_buf_1": ["X", "A", "VDD", "VSS"]}
+
+
+def test_clock_input_loads_the_root_buffer():
+    instances = capture.read_verilog(netlist())
+    text = capture.clock_input(instances, capture.read_spef(SPEF), PINS, ORDER)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt decimator_clock_input clk vdd vss"
+    assert [line.split()[-1] for line in lines if line.startswith("x")] == ["sg13g2_buf_4"]
+    # 4 fF of wire and four gates' 5 fF clock pins behind the root buffer, 1 fF of wire on clk itself
+    assert cap(text, "n_clock_root") == pytest.approx(24e-15, rel=1e-3)
+    assert cap(text, "clk") == pytest.approx(1e-15, rel=1e-3)
+
+
+def test_clock_input_needs_a_load():
+    instances = capture.read_verilog(netlist().replace(".A(clk)", ".A(clock_far)"))
+    with pytest.raises(SliceError, match="drives no cell"):
+        capture.clock_input(instances, capture.read_spef(SPEF), PINS, ORDER)

@@ -25,6 +25,11 @@ export HOLD_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 
+# the banks' clock delays kept through the flow
+export PRE_FLOORPLAN_TCL = $(DECIMATOR_FLOW)/dont_touch.tcl
+export PRE_CTS_TCL = $(DECIMATOR_FLOW)/cts_release.tcl
+export POST_CTS_TCL = $(DECIMATOR_FLOW)/dont_touch.tcl
+
 # the platform's tracks miss the cells' grid
 export MAKE_TRACKS = $(DECIMATOR_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(DECIMATOR_FLOW)/fastroute.tcl
@@ -35,6 +40,11 @@ export CTS_BUF_DISTANCE = 50
 
 # a leaf drives eight flops at most, and the platform's sg13g2_buf_16 there took a third of the power
 export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
+
+# The banks' clock is delayed on purpose. Latency balancing would delay the rest of clk by as much and push the
+# outputs past their delay, so the tree is built without it.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -buf_list {$(CTS_BUF_LIST)} -no_insertion_delay
 
 # decap cells break the kit's rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

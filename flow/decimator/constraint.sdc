@@ -5,13 +5,15 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set_input_transition 0.05 [get_ports clk]
 
 # Each bank's clock gate passes one high half of clk in four, bank k the k-th of each four, and the bank's flops
-# take the falling edge at its end. The counts, sums and integrators ride on these clocks' falling edges. The combs'
-# gate passes the third rising edge after bank 2's falling edge once in 16 cycles.
+# take the falling edge at its end behind the gate's three delay cells, which are clock latency here. The group gate
+# passes bank 2's pulse without the delay, and the counts, sums and integrators ride on these clocks' falling edges.
+# The combs' gate passes the third rising edge after bank 2's falling edge once in 16 cycles.
 for {set bank 0} {$bank < 4} {incr bank} {
     set rise [expr {2 * $bank + 1}]
     create_generated_clock -name bank_clk_$bank -source [get_ports clk] -edges [list $rise [expr {$rise + 1}] \
         [expr {$rise + 8}]] [get_pins bank_gate_$bank/GCLK]
 }
+create_generated_clock -name group_clk -source [get_ports clk] -edges {5 6 13} [get_pins group_gate/GCLK]
 create_generated_clock -name comb_clk -source [get_ports clk] -edges {11 12 43} [get_pins comb_gate/GCLK]
 
 # The group count changes on bank 2's falling edge, and the comb gate's enable and valid take it only with the
@@ -20,14 +22,30 @@ set group_count [get_cells group_count*]
 set_multicycle_path 2 -setup -from $group_count -to [list [get_pins comb_gate/GATE] [get_cells valid*]]
 set_multicycle_path 1 -hold -from $group_count -to [list [get_pins comb_gate/GATE] [get_cells valid*]]
 
-# bits at the sampler's buffers after the rising edge at its clk pin (noovar/bit_timing.py): the latest change is
-# 0.951 ns at slow_cold and the earliest clearing 0.350 ns at fast_hot, rounded outward. The decimator's banks take
-# them on falling edges with no logic ahead, so setup is checked half a period after launch and hold against the next
-# edge's clearing.
-set bits_latest_ns 0.96
-set bits_earliest_ns 0.34
-set bits_slew_max_ns 0.07
-set bits_slew_min_ns 0.03
+# bits at the sampler's buffers after the rising edge at its clk pin, rounded outward. The sampler and the decimator
+# share one die, so each Liberty corner is timed with the bit timing that the swept bench gives at that Liberty
+# corner's own process, supply and temperature (make bit_timing): the latest change with the ring phases stepped through
+# rank 1's sampling instant, and the early rank's clearing. The implementation run, which loads both Liberty corners at
+# once, takes the latest change of the fast corner and the clearing of the slow one, so that it neither buffers nor
+# sizes the bit paths for a pairing that cannot occur. The sign-off timing runs each corner alone (DECIMATOR_SIDE).
+# The slews are those that the earlier bit-timing deck gave at slow_cold and fast_hot (commit 10c11f0), whose bit
+# buffers and loads were the same.
+set bit_timing {
+    slow {latest 1.85 earliest 0.70 slew_max 0.07 slew_min 0.05}
+    fast {latest 0.71 earliest 0.30 slew_max 0.05 slew_min 0.03}
+}
+if {[info exists ::env(DECIMATOR_SIDE)]} {
+    set side [dict get $bit_timing $::env(DECIMATOR_SIDE)]
+    set bits_latest_ns [dict get $side latest]
+    set bits_earliest_ns [dict get $side earliest]
+    set bits_slew_max_ns [dict get $side slew_max]
+    set bits_slew_min_ns [dict get $side slew_min]
+} else {
+    set bits_latest_ns [dict get $bit_timing fast latest]
+    set bits_earliest_ns [dict get $bit_timing slow earliest]
+    set bits_slew_max_ns [dict get $bit_timing slow slew_max]
+    set bits_slew_min_ns [dict get $bit_timing fast slew_min]
+}
 set bits [get_ports {bits[*]}]
 set_input_delay -clock clk -max $bits_latest_ns $bits
 set_input_delay -clock clk -min $bits_earliest_ns $bits

@@ -117,12 +117,16 @@ model's SNDR at typical from 45.85 to 24.52 dB on a patched copy of commit 6002f
 
 ## Decimator
 
-rtl/noovar_decimator.sv takes bits[14:0] into four banks in turn, each on a falling edge of clk behind its own
-sg13g2_lgcp_1, in the middle of the window in which the bits are valid, since the early rank clears them about
-0.35 ns after each rising edge. Everything behind the banks runs once in four cycles: the banks' popcounts, a group's
-sum and weighted sum, and two 12-bit integrators with wrap-around that take four samples at a step. Once in 16
-cycles a further clock gate runs both 12-bit combs in one step, so data[11:0] is 256 times the mean code of a
-triangle of 31 samples. valid is high for one cycle after each new word, from the third word after reset.
+rtl/noovar_decimator.sv takes bits[14:0] into four banks in turn. Each bank's clock passes its own sg13g2_lgcp_1 and
+then three sg13g2_dlygate4sd1_1, and the bank takes the bits on the falling edge at the end of the gate's pulse. The
+bits are valid from their latest change, which comes late when a ring phase changes within a picosecond of rank 1's
+sampling instant, until the early rank clears them 0.33 to 0.65 ns after the next rising edge over the corners and
+crossings. The delay cells put the capture late in that window at the slow corners, and their delay follows the
+early rank's over temperature. Everything behind the banks runs once in four cycles on a fifth gate with bank 2's
+enable and no delay: the banks' popcounts, a group's sum and weighted sum, and two 12-bit integrators with
+wrap-around that take four samples at a step. Once in 16 cycles a further clock gate runs both 12-bit combs in one
+step, so data[11:0] is 256 times the mean code of a triangle of 31 samples. valid is high for one cycle after each
+new word, from the third word after reset.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -136,9 +140,19 @@ The testbench (tests/decimator, run by benches/decimator_bench.py in Icarus) dri
 timing and compares every word with the unbounded-integer reference of noovar/decimate.py, for constant codes 0, 7
 and 15, a ramp and the model's -3 dBFS bitstream (tests/cases/model_bitstream.txt, written by
 `python3 -m model.bitstream`). A reset test counts the unknown output bits after reset. The flow (flow/decimator,
-`make decimator`) runs the kit's stock OpenROAD flow at the slow and fast Liberty corners, with the sampler's
-simulated bit timing (noovar/bit_timing.py) as input delays, and benches/decimator_flow.py times the routed result
-at each corner alone with a 5 % derate.
+`make decimator`) runs the kit's stock OpenROAD flow at the slow and fast Liberty corners, and benches/decimator_flow.py
+times the routed result at each corner alone with a 5 % derate. The bits' input delays at each Liberty corner come
+from the bit_timing bench at that corner's own process, supply and temperature (`make bit_timing`,
+doc/runs/bit_timing.txt), since the sampler and the decimator share one die. Clock tree synthesis runs without
+latency balancing, which would delay the rest of clk by as much as the banks' delay cells.
+
+The bit_timing bench (benches/bit_timing.py) steps the ring phases through rank 1's sampling instant in 0.1 ps steps
+and loads the sampler with the routed decimator's capture path as kit cells: each bit's input buffer, the bank flops'
+pins and every cell from clk to them, with the routed wire (noovar/capture.py). It gives the setup and hold margins at
+the bank flops. The capture bench (benches/capture.py) runs the trimmed ring with its bias and V-to-I, the sampler,
+the DAC and bank 3's flops on transistors at slow_cold and counts the words that differ from the bits that the DAC was
+fed. The latest change of a swept run depends on how close its nearest phase edge lands to the switch point, since
+the resolution time grows by about 0.23 ns for each tenfold step closer (doc/notes/decimator_capture.md).
 
 ## Model of errors and noise
 
@@ -186,7 +200,7 @@ Longer runs are make targets outside CI. Their output is committed under doc/run
 | `make fullscale` | dc_codes at vin = 0.35 and 0.85 V at slow_cold | doc/runs/fullscale_slow_cold.txt |
 | `make sine_model` | the model bench at typical, then the model on the transistor sine record's input and length, both spectra | doc/runs/sine_model_typical.txt, doc/plots/sine_spectra.png |
 | `make cosim` | the decimator in Verilator through d_cosim beside the whole modulator at typical, words against the reference decimation of the run's bits | doc/runs/decimator_cosim.txt |
-| `make bit_timing` | the sampler's latest bit change at slow_cold and earliest clearing at fast_hot, the flow's input delays | printed |
+| `make bit_timing` | the bit_timing bench at the five crossings and at the kit's two Liberty corners, whose figures are the flow's input delays | doc/runs/bit_timing.txt |
 | `make datasheet` | the datasheet's plots from the folders of a signoff run | doc/plots |
 
 Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit 4cd8682, 8 cores, one

@@ -54,17 +54,32 @@ over 512 cycles lies nearest 7.5.
 
 ## Decimator
 
-The decimator takes bits[14:0] into four banks in turn, each on a falling edge of clk, in the middle of the window
-in which they are valid. Behind the banks the popcounts, the group sums and two 12-bit integrators with wrap-around
-run once in four cycles, four samples at a step, and a clock gate runs both 12-bit combs once in 16 cycles.
-data[11:0] is exactly the sinc-squared word of the unbounded-integer reference, and valid marks each word from the
-third after reset.
+The decimator takes bits[14:0] into four banks in turn. Each bank takes them on the falling edge that ends its clock
+gate's pulse, behind three delay cells that put the capture late in the window in which the bits are valid. Behind
+the banks the popcounts, the group sums and two 12-bit integrators with wrap-around run once in four cycles, four
+samples at a step, and a clock gate runs both 12-bit combs once in 16 cycles. data[11:0] is exactly the sinc-squared
+word of the unbounded-integer reference, and valid marks each word from the third after reset.
 
-| Interface timing | Value | Source |
-|---|---|---|
-| bits[14:0], latest change after the rising edge of clk | 0.951 ns at slow_cold | `make bit_timing`, commit 108ea86: schematic sampler with its bit buffers, each loaded by sg13g2_buf_1 and 5 fF, its DAC into a summing node held at 0.6 V |
-| bits[14:0], earliest clearing after the rising edge of clk | 0.350 ns at fast_hot | the same run |
-| word k | codes 16 k + 1 to 16 k + 31, counted from the first falling edge after rst_n rises, triangle weights 1 to 16 to 1 | noovar/decimate.py |
+The bits' timing below comes from the bit_timing bench, with the ring phases stepped through rank 1's sampling
+instant in 0.1 ps steps, the schematic sampler and DAC, and the routed decimator's capture path on transistors (input
+buffers, the bank flops' pins and the clock paths from clk). Times are counted from the rising edge of clk that
+launched the bits, and the margins are taken at the bank flops' pins.
+
+| Interface timing | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| bits[14:0], latest change | 1.08 ns | 1.72 ns | 0.83 ns | bit_timing |
+| bits[14:0], earliest clearing by the early rank, after the next rising edge | 0.46 ns | 0.63 ns | 0.35 ns | bit_timing |
+| bank capture edge at the flops | 1.84 to 1.92 ns | 2.15 to 2.25 ns | 1.65 to 1.70 ns | bit_timing |
+| setup margin at the bank flops | 0.67 ns | 0.29 ns | 0.74 ns | bit_timing |
+| hold margin at the bank flops | 0.64 ns | 0.52 ns | 0.72 ns | bit_timing |
+| word k | codes 16 k + 1 to 16 k + 31, counted from the first falling edge after rst_n rises, triangle weights 1 to 16 to 1 | | | noovar/decimate.py |
+
+At the five crossed corners the setup margin is 0.22 to 0.81 ns and the hold margin 0.50 to 0.74 ns. At the kit's
+slow Liberty corner (ss, 1.08 V, 125 C) the latest change is 1.84 ns and the clearing 0.71 ns, and at the fast one
+(ff, 1.32 V, -40 C) 0.70 and 0.30 ns, which the flow takes, rounded outward, as the bits' input delays at those
+corners (`make bit_timing`, doc/runs/bit_timing.txt). The latest change of a swept run depends on how close its
+nearest phase edge lands to rank 1's switch point, since the resolution time grows by about 0.23 ns for each tenfold
+step closer (doc/notes/decimator_capture.md).
 
 ## Characteristics
 
