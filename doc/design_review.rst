@@ -116,7 +116,7 @@ the design, and no limit of the specification was eased.
      - decimator_flow at the slow and fast Liberty corners with a 5% derate, and the rows bits_setup_margin,
        bits_hold_margin and bits_capture on transistors (L2). One level of full adders ahead of the banks missed setup
        by 0.25 ns at the slow corner (doc/notes/decimator_power.md). The d_cosim run with the transistor modulator at
-       typical (``make cosim``, doc/runs/decimator_cosim.txt, commit e77828e, before the delay cells) gave seven words
+       typical (``make cosim``, doc/runs/decimator_cosim.txt, commit 3be4a38) gave seven words
        equal to the reference decimation of its own bits.
    * - S3
      - The budgeted error powers add to 61.0 to 61.7 dB before jitter and mismatch, and the loop suppression of

@@ -222,7 +222,7 @@ within the budget of 360 CPU minutes. Earlier runs of the same benches took 212.
 | make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 1.7 CPU min, sampler 1.4 CPU min, gm/ID not timed |
 | make decimator | the stock flow on 2 cores, then the gate-level power run | 1 | not timed apart in CI, 195 CPU s in a run outside it (commit 7b1b574) |
 | make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 40 min (commit 6002f68) |
-| make cosim | whole modulator beside the decimator in Verilator, 146 samples (outside CI) | 1 | 23 min (commit e77828e) |
+| make cosim | whole modulator beside the decimator in Verilator, 146 samples (outside CI) | 1 | 21 min (commit 3be4a38) |
 
 ## Crossed corners
 
