@@ -70,7 +70,7 @@ the design, and no limit of the specification was eased.
      - sg13g2_dfrbpq_1 in the sampler, combs behind a clock gate, OTA at 1.0 mW. Budget 3.75 mW.
      - dc_codes prints the analog power, the sampler's share and power_mw with the routed decimator's figure from a
        gate-level simulation of its netlist. The decimator with four banks of the bits and its logic at a quarter of
-       the clock draws 2.71 mW (4.84 mW with every register at 500 MHz), so the row is unmet after three recorded
+       the clock draws 2.69 mW (4.84 mW with every register at 500 MHz), so the row is unmet after three recorded
        attempts (doc/notes/decimator_power.md, pending).
    * - R8
      - An 8-bit first accumulator in the decimator wraps differently from the 12-bit second one.

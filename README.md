@@ -79,7 +79,7 @@ simulates its extracted netlist, so every figure below that involves the ring us
 The ring VCO's figures come from its extracted layout (Magic, capacitance only), and every other analog block is
 simulated from its schematic with junction areas and estimated wire loads. SNDR and SFDR come from the model of
 errors and noise on the block parameters of the same corner, and the decimator's figures from its routed netlist.
-The figures were made by `signoff run` in a clean CI run of `.ci/run` on a fresh clone (commit 4cd8682).
+The figures were made by `signoff run` in a clean CI run of `.ci/run` on a fresh clone (commit ccdc186).
 `signoff run` holds each figure to the specification's limit and writes its table to
 `build/signoff/noovar/spec/table.md`. What is not met yet stands in `signoff/pending`, and doc/datasheet.md gives
 every row with its margin.
@@ -92,7 +92,7 @@ every row with its margin.
 | vint as the reset switch opens, against vcm | (about 20 mV) | -4.9 to +2.7 mV | -9.0 to +5.7 mV | -2.9 to +3.0 mV | dc_codes |
 | pole radius fitted to vint after release | (0.8) | 0.17 to 0.62 | 0.37 to 0.54 | 0.64 to 0.73 | dc_codes |
 | analog power without the decimator | | 1.85 to 2.57 mW, sampler 0.66 to 1.00 mW | 1.65 to 2.38 mW | 2.11 to 2.85 mW | dc_codes |
-| power with the decimator | ≤ 4.5 mW | 4.56 to 5.28 mW, unmet (decimator 2.71 mW) | | | dc_codes, make decimator |
+| power with the decimator | ≤ 4.5 mW | 4.54 to 5.26 mW, unmet (decimator 2.69 mW) | | | dc_codes, make decimator |
 | VCO centre after trim (at 27 C) | ≤ 2 % | 0.574 % (code 13) | 0.185 % (code 24) | 1.202 % (code 7) | vco_trim |
 | trim range down / up (at 27 C) | ≥ 25 % each | 34.5 / 30.3 % | 34.0 / 29.3 % | 35.9 / 32.4 % | vco_trim |
 | VCO centre after trim, five mismatch samples | ≤ 2 % | 0.20 to 1.32 % | | | vco_trim |
@@ -104,7 +104,10 @@ every row with its margin.
 | SNDR, −3 dBFS at 1.526 MHz | ≥ 62 dB | 45.80 dB, unmet (44.87 to 45.66 dB in five mismatch samples) | 39.02 dB, unmet | 47.35 dB, unmet | model |
 | SFDR (stretch) | ≥ 72 dBc | 46.26 dBc | 39.63 dBc | 47.77 dBc | model |
 | decimator testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | decimator_bench |
-| decimator setup and hold slack, slow and fast Liberty with 5 % derate | ≥ 0 ns | 0.084 ns, 0.119 ns, no routing violation | | | decimator_flow |
+| decimator setup and hold slack, slow and fast Liberty with 5 % derate | ≥ 0 ns | 0.084 ns, 0.123 ns, no routing violation | | | decimator_flow |
+| setup margin at the bank flops, ring phases swept through rank 1's sampling instant in 0.1 ps steps | ≥ 0.1 ns | 0.67 ns | 0.29 ns | 0.74 ns | bit_timing, routed capture path |
+| hold margin at the bank flops | ≥ 0.1 ns | 0.64 ns | 0.52 ns | 0.72 ns | bit_timing |
+| bank words that differ from the bits that the DAC was fed, 114 words | 0 | | 0 | | capture, bank 3's flops on transistors |
 
 The model bench at typical also gives Kvco = 690 MHz/V, a clock-to-DAC delay of 0.48 Ts, a = 0.46 and b = 0.47,
 and 46.06 dB of SNDR at data[11:0]. Its five mismatch samples give element spreads of 0.17 to 0.28 %, OTA offsets of
@@ -203,23 +206,25 @@ Longer runs are make targets outside CI. Their output is committed under doc/run
 | `make bit_timing` | the bit_timing bench at the five crossings and at the kit's two Liberty corners, whose figures are the flow's input delays | doc/runs/bit_timing.txt |
 | `make datasheet` | the datasheet's plots from the folders of a signoff run | doc/plots |
 
-Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit 4cd8682, 8 cores, one
-ngspice thread a run, nothing else running). That run took 234.1 CPU minutes and 37 minutes of wall time in all,
+Every bench prints its CPU time as cpu_s. The figures below come from the closing CI run (commit ccdc186, 8 cores, one
+ngspice thread a run, nothing else running). That run took 214.3 CPU minutes and 42 minutes of wall time in all,
 within the budget of 360 CPU minutes. Earlier runs of the same benches took 212.5 to 236.1 CPU minutes (commits
 05f9f45, 4025ae8 and 55011df), so the host's speed moves the same decks by 10 to 40 % from one run to the next.
 
 | Bench | What it simulates | Runs | CPU a run |
 |---|---|---|---|
-| dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 10.1 to 14.3 min |
-| model | trim search, tuning curve with flop loads, edge deck, integrator passives, OTA gain, vi_step lags, noise density, mismatch spreads in samples, then the model | 8 | 6.4 to 9.0 min (tuning 2.6 to 4.8, edges 1.6 to 2.8, lags 1.1 to 1.6) |
-| vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 0.7 to 3.3 min |
-| vco_startup | ring from reset release | 3 | 33 to 50 s |
-| ota_loop | loop gain with the integrator's loads | 4 | 5 to 10 s |
-| noise | .noise from vin to the ring's stage currents, then every device ranked | 3 | 4 to 6 s |
-| decimator_bench | the decimator's testbench and reset test in Icarus | 1 | 0.5 s |
-| decimator_flow | OpenSTA on the routed decimator at two Liberty corners | 1 | 0.9 s |
-| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | about 2 min of wall time, start-up 51 to 66 s a corner |
-| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 1.7 CPU min, sampler 1.4 CPU min, gm/ID not timed |
+| dc_codes | trim search on the guide deck, offset operating point, DAC line (50 samples of the sampler, XORs and DAC into the integrator), whole modulator for 72 samples | 12 | 8.5 to 9.7 min |
+| model | trim search, tuning curve with flop loads, edge deck, integrator passives, OTA gain, vi_step lags, noise density, mismatch spreads in samples, then the model | 8 | 6.7 to 7.8 min (tuning 2.7 to 3.2, edges 1.8 to 2.4, lags 1.1 to 1.3) |
+| vco_trim | trim search, then the chosen code with flop loads, and codes 0, 16 and 31 at the corners | 8 | 0.6 to 2.6 min |
+| vco_startup | ring from reset release | 3 | 31 to 47 s |
+| ota_loop | loop gain with the integrator's loads | 4 | 5 to 9 s |
+| noise | .noise from vin to the ring's stage currents, then every device ranked | 3 | 3 to 6 s |
+| decimator_bench | the decimator's testbench and reset test in Icarus | 1 | 0.3 s |
+| decimator_flow | OpenSTA on the routed decimator at two Liberty corners | 1 | 0.8 s |
+| bit_timing | four search runs and a final one of the sampler, DAC and the routed capture path, ring phases stepped through rank 1's instant | 3 | 3.0 to 3.3 min |
+| capture | trim search, then the trimmed ring, sampler, DAC and bank 3's flops for 61 samples, twice, at slow_cold | 1 | 15.1 min |
+| vco.toml | DRC, LVS, extraction and start-up of the VCO alone | 1 | DRC 6 s and LVS 1 s of wall time, start-up 37 to 54 s a corner |
+| make tables | gm/ID, ring and sampler sweeps (three in parallel) | 1 | ring 1.2 CPU min, sampler 1.5 CPU min, gm/ID not timed |
 | make decimator | the stock flow on 2 cores, then the gate-level power run | 1 | not timed apart in CI, 195 CPU s in a run outside it (commit 7b1b574) |
 | make sine | whole modulator, 110 + 512 samples (outside CI) | 1 | 40 min (commit 6002f68) |
 | make cosim | whole modulator beside the decimator in Verilator, 146 samples (outside CI) | 1 | 21 min (commit 3be4a38) |

@@ -60,10 +60,10 @@ the banks the popcounts, the group sums and two 12-bit integrators with wrap-aro
 samples at a step, and a clock gate runs both 12-bit combs once in 16 cycles. data[11:0] is exactly the sinc-squared
 word of the unbounded-integer reference, and valid marks each word from the third after reset.
 
-The bits' timing below comes from the bit_timing bench, with the ring phases stepped through rank 1's sampling
-instant in 0.1 ps steps, the schematic sampler and DAC, and the routed decimator's capture path on transistors (input
-buffers, the bank flops' pins and the clock paths from clk). Times are counted from the rising edge of clk that
-launched the bits, and the margins are taken at the bank flops' pins.
+The bits' timing below comes from the bit_timing bench in the closing CI run (commit ccdc186), with the ring phases
+stepped through rank 1's sampling instant in 0.1 ps steps, the schematic sampler and DAC, and the routed decimator's
+capture path on transistors (input buffers, the bank flops' pins and the clock paths from clk). Times are counted
+from the rising edge of clk that launched the bits, and the margins are taken at the bank flops' pins.
 
 | Interface timing | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
@@ -77,13 +77,13 @@ launched the bits, and the margins are taken at the bank flops' pins.
 At the five crossed corners the setup margin is 0.22 to 0.81 ns and the hold margin 0.50 to 0.74 ns. At the kit's
 slow Liberty corner (ss, 1.08 V, 125 C) the latest change is 1.84 ns and the clearing 0.71 ns, and at the fast one
 (ff, 1.32 V, -40 C) 0.70 and 0.30 ns, which the flow takes, rounded outward, as the bits' input delays at those
-corners (`make bit_timing`, doc/runs/bit_timing.txt). The latest change of a swept run depends on how close its
-nearest phase edge lands to rank 1's switch point, since the resolution time grows by about 0.23 ns for each tenfold
-step closer (doc/notes/decimator_capture.md).
+corners (`make bit_timing`, doc/runs/bit_timing.txt, commit 3be4a38). The latest change of a swept run depends on
+how close its nearest phase edge lands to rank 1's switch point, since the resolution time grows by about 0.23 ns
+for each tenfold step closer (doc/notes/decimator_capture.md).
 
 ## Characteristics
 
-Every figure below comes from one clean CI run (`.ci/run` on a fresh clone, commit 4cd8682), whose `signoff run`
+Every figure below comes from one clean CI run (`.ci/run` on a fresh clone, commit ccdc186), whose `signoff run`
 holds each to the specification's limit. The ring VCO is extracted from its layout (Magic, capacitance only), every
 other analog block is simulated from its schematic with junction areas and estimated wire loads, SNDR and SFDR come
 from the model of errors and noise on the block parameters of the same corner, and the decimator's figures come from
@@ -95,7 +95,7 @@ its routed netlist. Margin is the worst figure's distance from the limit, negati
 | mean code against 7.5 − 20/V (vin − 0.6 V), typical | ≤ 0.5 LSB | 0.006 to 0.063 LSB | | | 0.438 LSB | dc_codes |
 | mean code against 7.5 − 20/V (vin − 0.6 V) | ≤ 1 LSB | 0.006 to 0.063 LSB | 0.022 to 0.438 LSB | 0.006 to 0.406 LSB | 0.562 LSB | dc_codes |
 | span of the 64 measured codes | ≤ 4 LSB | 1 to 2 | 1 to 2 | 2 to 4 | 0 | dc_codes |
-| power with the decimator, typical | ≤ 4.5 mW | 4.56 to 5.28 mW, unmet | | | −0.78 mW | dc_codes (analog), make decimator (decimator, 2.71 mW) |
+| power with the decimator, typical | ≤ 4.5 mW | 4.54 to 5.26 mW, unmet | | | −0.76 mW | dc_codes (analog), make decimator (decimator, 2.69 mW) |
 | VCO tuning nonlinearity, codes 2 to 13 | ≤ 4 % | 2.21 % | no figure, a V-to-I device leaves saturation in the sweep | no figure, the same | unmet | model bench, extracted VCO |
 | VCO centre after trim, 27 C | ≤ 2 % | 0.574 % | 0.185 % | 1.202 % | 0.80 % | vco_trim |
 | trim range down | ≥ 25 % | 34.47 % | 34.01 % | 35.90 % | 9.01 % | vco_trim |
@@ -111,7 +111,10 @@ its routed netlist. Margin is the worst figure's distance from the limit, negati
 | decimator testbench failures | 0 | 0 | | | 0 | decimator_bench, Icarus |
 | decimator unknown outputs after reset | 0 | 0 | | | 0 | decimator_bench, Icarus |
 | decimator setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.084 ns | | | 0.084 ns | decimator_flow, routed netlist |
-| decimator hold slack | ≥ 0 ns | 0.119 ns | | | 0.119 ns | decimator_flow, routed netlist |
+| decimator hold slack | ≥ 0 ns | 0.123 ns | | | 0.123 ns | decimator_flow, routed netlist |
+| setup margin at the bank flops, phases swept in 0.1 ps steps | ≥ 0.1 ns | 0.67 ns | 0.29 ns | 0.74 ns | 0.19 ns | bit_timing, schematic sampler, routed capture path |
+| hold margin at the bank flops | ≥ 0.1 ns | 0.64 ns | 0.52 ns | 0.72 ns | 0.42 ns | bit_timing |
+| bank words against the bits that the DAC was fed, 114 words | 0 | | 0 | | 0 | capture, bank 3's flops on transistors |
 | decimator routing and antenna violations | 0 | 0 | | | 0 | decimator_flow |
 
 The ring VCO's own configuration passes DRC, LVS and its start-up row at the three corners (SIGNOFF PASS). The
@@ -130,7 +133,7 @@ model bench also prints, in the same run:
 
 The rows that are missed stand in signoff/pending with their cause. SNDR is set by the charge that a double flip
 leaves in the integrator off that of a fall and a rise, along the hinge at c[n] + c[n−1] = 15, and then by the
-thermal noise (doc/notes/model_sndr.md). The power row is missed by the decimator, which draws 2.71 mW with its
+thermal noise (doc/notes/model_sndr.md). The power row is missed by the decimator, which draws 2.69 mW with its
 bits taken in four banks and its logic at a quarter of the clock, against about 1.9 mW that the analog part leaves
 (doc/notes/decimator_power.md).
 

@@ -31,8 +31,11 @@ density of 0.75 (2.51 against 2.47 mW), and no input buffers, whose gate-level s
 
 ## Where it stands
 
-The decimator now draws 2.71 mW, so the row reads about 4.6 to 5.3 mW against 4.5 mW. The 60 bank registers take
-0.66 mW and the 105 clock inverters that the flow places at the falling-edge registers another 0.12 mW, the clock
-buffers of the four bank trees 0.30 mW and the 500 MHz tree 0.20 mW. Taking 15 bits every 2 ns costs about 0.6 mW in
+With the banks behind three delay cells each and the registers behind them on a gate of their own
+(doc/notes/decimator_capture.md), the decimator draws 2.69 mW, so the row reads 4.54 to 5.26 mW against 4.5 mW (CI
+run of commit ccdc186): the clock tree 0.70 mW, the registers' clocking 0.87 mW and the logic 1.12 mW. On the
+netlist of 2.71 mW before the delay cells, the 60 bank registers took 0.66 mW and the 105 clock inverters that the
+flow places at the falling-edge registers another 0.12 mW, the clock buffers of the four bank trees 0.30 mW and the
+500 MHz tree 0.20 mW. Taking 15 bits every 2 ns costs about 0.6 mW in
 any arrangement of these registers, so a decimator within 1.9 mW needs the count from the sampler's own ranks, or a
 sampler that gives the code in fewer bits, rather than a different arrangement of the logic.
